@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* lna_cg.spice    Common-gate input pair matched to 50 ohm
+* ----------------------------------------------------------------------------
+.subckt lna_cg inp inn xp xn vbcg vdd vss
+
+* ----------------------------------------------------------------------------
+* Input devices
+* ----------------------------------------------------------------------------
+* gm + gmb near 22 mS at 1.7 mA sets the 50 ohm match. Narrow enough
+* to keep its drain off the x pole.
+XM1p  xp  gate  inp  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
++ ad=13.92  as=16.24  pd=99.48  ps=116.06
+XM1n  xn  gate  inn  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
++ ad=13.92  as=16.24  pd=99.48  ps=116.06
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* 400 ohm sets gm1 R1 near 8 for the CG path; x pole near 7 GHz.
+XR1p  vdd  xp  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
+XR1n  vdd  xn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
+
+* ----------------------------------------------------------------------------
+* Gate bias and decoupling
+* ----------------------------------------------------------------------------
+* 0.8 kohm with 3.6 pF settles in 3 ns; the gate is an AC ground for both sides.
+XRg   vbcg  gate  vss  sky130_fd_pr__res_high_po  w=1  l=1.3
+XCg1  gate  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCg2  gate  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cwxp  xp   vss  6f
+Cwxn  xn   vss  6f
+Cwip  inp  vss  10f
+Cwin  inn  vss  10f
+
+.ends lna_cg
