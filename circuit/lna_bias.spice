@@ -68,7 +68,7 @@ XCcd      vbcd      vss       sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 * an I/T^3 law missed it by a factor of two at the cold corners. The
 * replica is ten times M5's width at M5's density, so that it slews the PD
 * gate couplings quickly. vbpd needs no capacitor, because the two PD
-* sides' lead networks meet there in antiphase.
+* sides' phase-lead networks meet there in antiphase.
 XMppd     vbpd      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.5    l=0.5   nf=1  
 + ad=2.17  as=2.17  pd=15.58  ps=15.58
 * M5 replica, 5 uA in M5

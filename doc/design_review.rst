@@ -53,13 +53,15 @@ run that covers it. The runs named here are described in the design notes.
      - high
      - Poles at 8 GHz or above at tt, M2 at gm/Id near 10, loop gain at
        most 0.1.
-     - row gain_flatness at every corner in both modes
+     - row gain_flatness at every corner in both modes; the poles sit at
+       5.4 (x), 4.7 (y) and 10.9 GHz (output) at tt, pending
    * - R5
      - At ss_cold the output sat at 0.42 V or below, leaving too little
        downward swing for the two-tone test.
      - medium
      - Output at 0.5 V or more at ss_cold, switch Vgs of 1.0 V or more.
-     - row iip3 at ss_cold; operating point in the design notes
+     - row iip3 at ss_cold; the output sits at 0.52 V at ss_cold
+       (design notes, Section 2.1)
    * - R6
      - A single-gate Tian probe measured neither the differential nor the
        common-mode loop.
@@ -100,15 +102,18 @@ run that covers it. The runs named here are described in the design notes.
      - The x and output poles make the PD's IM3 lag the main path's, which
        limits the lift to about 4 dB.
      - high
-     - Held: a plain coupling left the PD's IM3 30 degrees behind. The PD
-       gate coupling is now a high-pass at 1.1 GHz whose lead lines the two
-       up.
+     - Held: a plain coupling left the PD's IM3 about 30 degrees behind.
+       The PD gate coupling is now a high-pass near 1 GHz whose phase lead lines
+       the two up to within 10 and 16 degrees; the lift is 5.89 dB and
+       stays pending.
      - rows pd_lift and iip3
    * - C2
      - At -30 dBm per tone the PD pair leaves its cubic range.
      - medium
-     - Did not hold for this design: the attenuated gate drive keeps the
-       PD's IM3 contribution on a slope of 2.9 between -40 and -30 dBm.
+     - Did not hold for this design: the PD runs at 5.1 uA with its gate
+       drive trimmed to about 0.8, and its IM3 contribution rises 29.8 dB from
+       -40 to -30 dBm per tone. IIP3 with PD on is 0.88 dBm at -40 dBm and
+       0.94 dBm at -30 dBm at tt.
      - twotone bench, im3_slope
    * - C3
      - A self-biased PD bias cell that never starts passes the function
