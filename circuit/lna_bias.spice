@@ -43,7 +43,7 @@ XMmaster  master    master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=30 
 * core gate coupling in under 15 ns.
 XMpcg     vbcg      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90     l=0.5   nf=18 
 + ad=13  as=14.5  pd=95.22  ps=105.8
-* M1 replica, 1.7 mA in M1
+* M1 replica, 1.8 mA in M1
 XMrcg     vbcg      vbcg      vss       vss   sky130_fd_pr__nfet_01v8      w=25.2   l=0.15  nf=1  
 + ad=7.31  as=7.31  pd=50.98  ps=50.98
 XMpcs     vbcs      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90     l=0.5   nf=18 

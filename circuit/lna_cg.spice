@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * Input devices
 * ----------------------------------------------------------------------------
-* gm + gmb near 22 mS at 1.7 mA sets the 50 ohm match. Narrow enough
+* gm + gmb of 23.5 mS at 1.8 mA sets the match near 43 ohm. Narrow enough
 * to keep its drain off the x pole.
 XM1p  xp  gate  inp  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
 + ad=13.92  as=16.24  pd=99.48  ps=116.06
@@ -16,7 +16,7 @@ XM1n  xn  gate  inn  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* 400 ohm sets gm1 R1 near 8 for the CG path; x pole near 7 GHz.
+* 400 ohm sets gm1 R1 near 9 for the CG path; x pole at 5.4 GHz.
 XR1p  vdd  xp  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
 XR1n  vdd  xn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
 

@@ -15,7 +15,7 @@ XRbn  vbcs  gaten  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 * ----------------------------------------------------------------------------
 * Transconductors
 * ----------------------------------------------------------------------------
-* gm2 = 40 mS at 4 mA, gm/Id near 10.
+* gm2 = 36 mS at 3.6 mA, gm/Id near 10.
 XM2p  midp  gatep  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=20
 + ad=23.2  as=25.52  pd=165.8  ps=182.38
 XM2n  midn  gaten  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=20
