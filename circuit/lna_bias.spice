@@ -63,17 +63,20 @@ XCcd      vbcd      vss       sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 * ----------------------------------------------------------------------------
 * Post-distortion bias
 * ----------------------------------------------------------------------------
-* A constant 25 uA: the schematic sweep of the PD current at every corner
+* A constant 50 uA: the schematic sweep of the PD current at every corner
 * and at -40 and 85 C put the best value within 30 % of one current, while
 * an I/T^3 law missed it by a factor of two at the cold corners. The
-* replica is ten times M5's width at M5's density, so that it slews the PD
-* gate couplings quickly. vbpd needs no capacitor, because the two PD
-* sides' phase-lead networks meet there in antiphase.
-XMppd     vbpd      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.5    l=0.5   nf=1  
-+ ad=2.17  as=2.17  pd=15.58  ps=15.58
+* replica is twenty times M5's width at M5's density. The two PD sides'
+* phase-lead networks meet at vbpd in antiphase, so the capacitor carries
+* only common mode. It holds vbpd still at the tone spacing, where the
+* outputs' even-order common mode would otherwise reach the PD gates and
+* skew the PD's IM3 against the main path's; 50 uA charges it in 20 ns.
+XMppd     vbpd      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=15    l=0.5   nf=2  
++ ad=2.17  as=4.35  pd=15.58  ps=31.16
 * M5 replica, 5 uA in M5
-XMrpd     vbpd      vbpd      vss       vss   sky130_fd_pr__nfet_01v8      w=200    l=0.15  nf=40 
-+ ad=29  as=30.4  pd=211.6  ps=222.2
+XMrpd     vbpd      vbpd      vss       vss   sky130_fd_pr__nfet_01v8      w=400    l=0.15  nf=80
++ ad=58  as=59.4  pd=423.2  ps=433.8
+XCpd      vbpd      vss       sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Switches

@@ -110,7 +110,7 @@ The vb nodes were slew-limited: 20 uA charging 2 pF and the core's gate
 couplings. The bias now uses plain diode-connected replicas at 300 uA from
 PMOS copies of L = 0.5 um, and the PD branch a replica ten times M5's width.
 The CG gate resistor went from 2 kohm to 0.8 kohm. The PD bias now ends within
-0.7 mV of its operating point at every corner and the function bench's largest
+0.3 mV of its operating point at every corner and the function bench's largest
 spur is -43 dBc at the slow corners.
 
 2.8 Model Limits Met in the Bias
@@ -167,7 +167,8 @@ of the PD current at each of the five corners and at tt at -40 and 85 C put
 the best current within 30 % of one value everywhere, while an I_PTAT^3 law
 would have supplied half of it at the cold corners. The bias therefore holds
 the PD current constant from the reference (5.1 uA per side at tt). The cold
-corners are limited by phase rather than by strength (Section 4).
+corners are limited by phase rather than by strength, as Section 4 describes
+for tt.
 
 4. Attempts at Missed Rows
 ==========================
@@ -175,7 +176,8 @@ corners are limited by phase rather than by strength (Section 4).
 4.1 pd_lift
 -----------
 
-The row asks for 6 dB at tt. Three attempts are recorded.
+The row asks for 6 dB at tt. It was missed by the first three attempts and met
+by the fourth.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +199,23 @@ The row asks for 6 dB at tt. Three attempts are recorded.
        PD current and a 41 fF gate trim tuned on the final bias
      - 5.89 dB
      - ``signoff sim signoff/lna.toml pdlift --corner tt``
+   * - 4
+     - 1.8 pF of common-mode capacitance on vbpd, PD replica at 50 uA
+     - 6.31 dB
+     - ``signoff run signoff/lna.toml``
 
-After attempt 3 the PD's IM3 phasor sits 10 degrees ahead of the main
-path's at 2f1-f2 and 16 degrees behind at 2f2-f1. No scale of a memoryless
-cubic can cancel both, and 17 to 33 % of the IM3 remains over the two levels.
-The source of the split was not found. Ls of 5 nH (a diagnostic outside the
-allowed 25 to 47 nH), smaller gate-bias resistors on M2, M3 and M4, and a
-large CG gate decoupling each left it at 13 to 20 degrees a side. With the
-tones 20 MHz apart it shrank to 10 and 6 degrees, so part of it is memory at
-the difference frequency. The row stays pending at 5.89 dB.
+After attempt 3 the PD's IM3 phasor sat 10 degrees ahead of the main path's
+at 2f1-f2 and 16 degrees behind at 2f2-f1. No scale of a memoryless cubic can
+cancel both, and 17 to 33 % of the IM3 remained. Ls of 5 nH (a diagnostic
+outside the allowed 25 to 47 nH), smaller gate-bias resistors on M2, M3 and
+M4, and a large CG gate decoupling each left the split at 13 to 20 degrees a
+side. With the tones 20 MHz apart it shrank to 10 and 6 degrees, so part of it
+is memory at the difference frequency. The part that could be reached was the
+PD's own: without a capacitor, vbpd sat behind the replica's 1.4 kohm, and the
+outputs' even-order common mode at the tone spacing reached the PD gates
+through the coupling capacitors. With 1.8 pF on vbpd the split narrowed to 6
+and 13 degrees. The replica current went from 25 to 50 uA so that vbpd still
+settles within 0.3 mV in the function bench at every corner, and the PD
+current was tuned again (M5 at 5.1 uA per side). The lift is 6.31 dB, with
+IIP3 of +1.31 dBm with PD on against -5.00 dBm with PD off. It falls to
+5.48 dB for a PD copy 10 % wider, so the margin is thin.

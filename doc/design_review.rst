@@ -103,17 +103,18 @@ run that covers it. The runs named here are described in the design notes.
        limits the lift to about 4 dB.
      - high
      - Held: a plain coupling left the PD's IM3 about 30 degrees behind.
-       The PD gate coupling is now a high-pass near 1 GHz whose phase lead lines
-       the two up to within 10 and 16 degrees; the lift is 5.89 dB and
-       stays pending.
+       The PD gate coupling is now a high-pass near 1 GHz whose phase lead
+       lines the two up, and a common-mode capacitor on vbpd keeps the
+       outputs' even-order common mode off the PD gates. The IM3 lines sit
+       within 6 and 13 degrees, and the lift is 6.31 dB.
      - rows pd_lift and iip3
    * - C2
      - At -30 dBm per tone the PD pair leaves its cubic range.
      - medium
      - Did not hold for this design: the PD runs at 5.1 uA with its gate
-       drive trimmed to about 0.8, and its IM3 contribution rises 29.8 dB from
-       -40 to -30 dBm per tone. IIP3 with PD on is 0.88 dBm at -40 dBm and
-       0.94 dBm at -30 dBm at tt.
+       drive trimmed to about 0.8, and its IM3 contribution rises 30.4 dB from
+       -40 to -30 dBm per tone. IIP3 with PD on is 1.73 dBm at -40 dBm and
+       1.31 dBm at -30 dBm at tt.
      - twotone bench, im3_slope
    * - C3
      - A self-biased PD bias cell that never starts passes the function
