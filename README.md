@@ -82,8 +82,9 @@ make test    # measurement tests, then signoff run on each configuration
 ```
 
 `make plots` renews the two plots. `.ci/run` installs what the project uses
-(apt and pip), runs `make test` and prints `signoff/pending`. The sign-off run
-took 1.5 minutes of wall time on 8 cores.
+(apt and pip), runs `make test` and prints `signoff/pending`. On a clean clone
+with an empty HOME it took 2 minutes 45 seconds of wall time on 8 cores,
+installs included, of which the sign-off's simulations took 2 minutes.
 
 ## Sign-off
 
