@@ -70,8 +70,13 @@ differential current probe on the final circuit (tuning run, PD off) gives
 8.2 GHz at ss_hot. M3's gate load is the largest part of Cx (removing its
 coupling moved the x pole from 4.7 to 6.9 GHz), and M4's gate the largest
 part of Cy. Narrower M1, M3 and cascode devices moved x from 3.8 to 5.4 GHz.
-The flatness row is met through the peaking of Section 2.3, but the pole targets
-are not, and they stand in the pending list.
+The flatness row is met through the peaking of Section 2.3, but the pole
+targets are not, and they stand in the pending list.
+
+The PD loop probe reads -27.9 dB at tt. A hand estimate of a Rx g1a, with
+the x node's 320 ohm, g1a of 0.13 mS at 5.1 uA and the gate trim of 0.8,
+gives -31 dB, so the probe's largest value lies 3 dB above the estimate and
+8 dB below the plan's -20 dB (L of 0.1).
 
 2.5 Post-Distortion Sign, Strength and Phase
 --------------------------------------------

@@ -9,12 +9,13 @@ Wideband LNA: Design Review
 1. Review Findings
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the
-specification and the plan, and who worked concrete cases through it by hand.
-A second review of the plan added cases C1 to C4, which were then checked by
-the shortest simulation that could show each. The table below gives each
-failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. The runs named here are described in the design notes.
+Before circuit work the plan was checked against the specification alone, by
+working concrete cases through it by hand: headroom, range, stability and
+start-up at the worst corner, and the budgets. A second check of the plan added
+cases C1 to C4, and each was then run in the shortest simulation that could
+show it. The table below gives each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. The runs named here are
+described in the design notes.
 
 .. list-table::
    :header-rows: 1
