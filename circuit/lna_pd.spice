@@ -9,8 +9,9 @@
 * The coupling is a high-pass near 1 GHz on purpose. Its phase lead at 1.85 GHz
 * offsets the lag of the x and output poles, so that the PD's IM3 lines up
 * with the main path's. The two sides' 600 ohm meet at vbpd in antiphase,
-* so vbpd is the AC ground of the network without a capacitor. The 41 fF
-* shunt trims the gate drive to about 0.8, which sets g3a at 5 uA.
+* so vbpd is the network's differential AC ground; its capacitor in
+* lna_bias holds the common mode. The 41 fF shunt trims the gate drive to
+* about 0.8, which sets g3a at 5 uA.
 XCp   outp  gatep  sky130_fd_pr__cap_mim_m3_1  w=11   l=11
 XCn   outn  gaten  sky130_fd_pr__cap_mim_m3_1  w=11   l=11
 XCsp  gatep vss    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5

@@ -113,7 +113,8 @@ branch 210 ns with a 220 uA overshoot. In the function bench the PD bias
 ended 176 mV from its operating point, and the largest spur read -12 dBc.
 The vb nodes were slew-limited: 20 uA charging 2 pF and the core's gate
 couplings. The bias now uses plain diode-connected replicas at 300 uA from
-PMOS copies of L = 0.5 um, and the PD branch a replica ten times M5's width.
+PMOS copies of L = 0.5 um, and the PD branch a replica ten times M5's width
+(twenty times since Section 4.1).
 The CG gate resistor went from 2 kohm to 0.8 kohm. The PD bias now ends within
 0.3 mV of its operating point at every corner and the function bench's largest
 spur is -43 dBc at the slow corners.
