@@ -25,7 +25,7 @@ loop.sp    Post-distortion loop gain, differential and common mode
 * probe can sit in each PD drain wire between lna_pd and the x node.
 Xcg       inp  inn  xp  xn  vbcg  vdd  vss                lna_cg
 Xcs       inp  inn  yp  yn  vbcs  vdd  vss                lna_cs
-Xcd       xp   xn   yp  yn  outp  outn  vbcd  vdd  vss    lna_cd
+Xcd       xp   xn   yp  yn  outp  outn  outp  outn  vbcd  vdd  vss  lna_cd
 Xpd       outp outn drainp  drainn  vbpd  vss             lna_pd
 Xbias     ibias  en  pd_en  vbcg  vbcs  vbcd  vbpd  vdd  vss  lna_bias
 Xdecap    vdd  vss                                        lna_decap

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna_cd.spice    Common-drain output combiner
 * ----------------------------------------------------------------------------
-.subckt lna_cd xp xn yp yn outp outn vbcd vdd vss
+.subckt lna_cd xp xn yp yn outp outn neutralp neutraln vbcd vdd vss
 
 * ----------------------------------------------------------------------------
 * Followers
@@ -52,13 +52,9 @@ XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 * over. A cross-coupled 320 fF from each gate to the other output cancels
 * that Miller charge and then some: the surplus is a small positive
 * feedback that peaks the gain near 2.5 GHz against the x and y poles.
-XCnp  gate4p  outn  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
-XCnn  gate4n  outp  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwop  outp  vss  10f
-Cwon  outn  vss  10f
+* The far plates are ports of their own, joined to the outputs in lna_core,
+* so that the loop bench can break this loop between the blocks.
+XCnp  gate4p  neutraln  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
+XCnn  gate4n  neutralp  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
 
 .ends lna_cd

@@ -28,12 +28,4 @@ XRg   vbcg  gate  vss  sky130_fd_pr__res_high_po  w=1  l=1.3
 XCg1  gate  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XCg2  gate  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwxp  xp   vss  6f
-Cwxn  xn   vss  6f
-Cwip  inp  vss  10f
-Cwin  inn  vss  10f
-
 .ends lna_cg

@@ -47,10 +47,4 @@ XRct  vdd   casc  vss  sky130_fd_pr__res_high_po  w=1  l=23.6
 XRcb  casc  vss   vss  sky130_fd_pr__res_high_po  w=1  l=69.4
 XCc   casc  vss   sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwyp  yp  vss  6f
-Cwyn  yn  vss  6f
-
 .ends lna_cs
