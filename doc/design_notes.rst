@@ -15,8 +15,16 @@ figures are schematic. A tuning run is an ngspice run of a committed bench on
 an edited copy of the blocks in a scratch folder, with the models and corner
 files that the sign-off uses. The tuning runs of Sections 2.1 to 2.6 and 3
 used an ideal bias stand-in (100 uA into diode-connected replicas, no enables)
-in place of ``lna_bias``. Tuning decks and their outputs are not committed. Every figure
-in these notes is schematic.
+in place of ``lna_bias``. Tuning decks and their outputs are not committed.
+
+The sign-off runs ngspice with ``set ngbehavior=hsa``, which changes how W
+and nf are read. The tuning runs quoted in Sections 2 to 4 did not record
+their mode, and the project held no ``.spiceinit`` then, so they are taken as
+made without it. Their figures can differ from the sign-off's by up to 3 dB
+in IIP3 at one corner, and they stand only as the record of what was tried.
+Every tuning run from Section 5 on was made with ``benches/.spiceinit`` in
+its run folder or through ``signoff sim``, and every figure that the README
+or a row quotes comes from a sign-off run. Every figure in Sections 2 to 4 is schematic.
 
 2. Design Failures
 ==================
