@@ -19,8 +19,8 @@ XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=96  l=0.15  nf=12
 * The follower gate is AC-coupled from x and held at 0.8 vdd, so that the
 * output level no longer follows the R1 drop and stays above 0.5 V at ss_cold.
 * 0.8 pF is ten times the bootstrapped gate; 4 kohm gives 3 ns.
-XCxp   xp      gate3p  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-XCxn   xn      gate3n  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+XCxp   gate3p  xp      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+XCxn   gate3n  xn      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 XRxp   level   gate3p  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 XRxn   level   gate3n  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 XRlt   vdd     level   vss  sky130_fd_pr__res_high_po  w=1  l=16.8
@@ -40,8 +40,8 @@ XM4n  outn  gate4n  vss  vss  sky130_fd_pr__nfet_01v8  w=200  l=0.15  nf=20
 * Sink gate coupling and bias
 * ----------------------------------------------------------------------------
 * 1.8 pF is over ten times the gate; 2.5 kohm gives 5 ns.
-XCyp  yp     gate4p  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XCyn  yn     gate4n  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCyp  gate4p  yp     sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCyn  gate4n  yn     sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XRbp  vbcd   gate4p  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 
