@@ -1,100 +1,164 @@
 * ----------------------------------------------------------------------------
-* lna_bias.spice    Reference mirrors, PD bias and enables
+* lna_bias.spice    Reference mirrors, PD bias law and enables
 * ----------------------------------------------------------------------------
 .subckt lna_bias ibias en pd_en vbcg vbcs vbcd vbpd vdd vss
 
 * ----------------------------------------------------------------------------
 * Enables
 * ----------------------------------------------------------------------------
-* Minimum static CMOS: en_b = not en, pd_off = not (en and pd_en).
-XMinvp    en_b      en        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2      l=0.35  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMinvn    en_b      en        vss       vss   sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMnandpa  pd_off    en        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2      l=0.35  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMnandpb  pd_off    pd_en     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2      l=0.35  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMnandna  pd_off    en        nand_mid  vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMnandnb  nand_mid  pd_en     vss       vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Minimum static CMOS: en_b = not en, pd_off = not (en and pd_en),
+* pd_on = not pd_off.
+XMinvp    en_b        en          vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMinvn    en_b        en          vss       vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMnandpa  pd_off      en          vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMnandpb  pd_off      pd_en       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMnandna  pd_off      en          nand_mid  vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMnandnb  nand_mid    pd_en       vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMpdinvp  pd_on       pd_off      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMpdinvn  pd_on       pd_off      vss       vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Reference and PMOS master
 * ----------------------------------------------------------------------------
-* 100 uA into ibias; a 1:1 copy feeds the PMOS master, whose copies feed
-* every replica. L of 0.5 um keeps the mirror gates small, so that the
-* bias settles in a few ns after en rises.
-XMref     ibias     ibias     vss       vss   sky130_fd_pr__nfet_01v8      w=40     l=0.5   nf=8
-+ ad=5.8  as=7.25  pd=42.32  ps=52.9
-XMcopy    master    ibias     vss       vss   sky130_fd_pr__nfet_01v8      w=40     l=0.5   nf=8
-+ ad=5.8  as=7.25  pd=42.32  ps=52.9
-XMmaster  master    master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=30     l=0.5   nf=6
-+ ad=4.35  as=5.8  pd=31.74  ps=42.32
+* 100 uA into ibias; a 1:1 copy feeds the PMOS master. Each 5 um master
+* finger carries 16.7 uA, so every copy below is a whole number of them.
+* The copies sit up to 0.35 V above the master's Vsd and deliver 16 % more
+* than their finger count at tt. L of 0.5 um keeps the mirror gates small, so that the bias settles in a
+* few ns after en rises. At L = 1 um the copies tracked the supply better,
+* but the enable settled 10 ns later and the function bench's spur row
+* failed at ss_cold.
+XMref     ibias       ibias       vss       vss   sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=8
++ ad=5.8    as=7.25   pd=42.32   ps=52.9
+XMcopy    master      ibias       vss       vss   sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=8
++ ad=5.8    as=7.25   pd=42.32   ps=52.9
+XMmaster  master      master      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=30    l=0.5   nf=6
++ ad=4.35   as=5.8    pd=31.74   ps=42.32
 
 * ----------------------------------------------------------------------------
-* Replicas
+* Gate level copies
 * ----------------------------------------------------------------------------
-* Each vb node is a diode-connected replica of its core device at 300 uA.
-* The replica sits at Vds = Vgs while the core device sits higher, so the
-* widths were set from simulation for the planned currents at tt.
-* 300 uA copies: three times the master, so that each vb node slews its
-* core gate coupling in under 15 ns.
-XMpcg     vbcg      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90     l=0.5   nf=18
-+ ad=13  as=14.5  pd=95.22  ps=105.8
-* M1 replica, 1.8 mA in M1
-XMrcg     vbcg      vbcg      vss       vss   sky130_fd_pr__nfet_01v8      w=25.2   l=0.15  nf=1
-+ ad=7.31  as=7.31  pd=50.98  ps=50.98
-XMpcs     vbcs      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90     l=0.5   nf=18
-+ ad=13  as=14.5  pd=95.22  ps=105.8
-* M2 replica, 3.6 mA in M2
-XMrcs     vbcs      vbcs      vss       vss   sky130_fd_pr__nfet_01v8      w=11.6   l=0.15  nf=1
-+ ad=3.36  as=3.36  pd=23.78  ps=23.78
-XMpcd     vbcd      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90     l=0.5   nf=18
-+ ad=13  as=14.5  pd=95.22  ps=105.8
-* M4 replica, 3.5 mA in M4
-XMrcd     vbcd      vbcd      vss       vss   sky130_fd_pr__nfet_01v8      w=18.6   l=0.15  nf=1
-+ ad=5.39  as=5.39  pd=37.78  ps=37.78
-* 0.5 pF filters the replica noise
-XCcs      vbcs      vss       sky130_fd_pr__cap_mim_m3_1  w=16  l=16
-XCcd      vbcd      vss       sky130_fd_pr__cap_mim_m3_1  w=16  l=16
+* The same dividers as the cascode gate in lna_cs (0.746 vdd) and the
+* follower gate in lna_cd (0.813 vdd), so that each replica stack sees
+* its core device's drain voltage at every supply.
+XRct      vdd         casc_copy   vss  sky130_fd_pr__res_high_po  w=1  l=23.6        $ as in lna_cs
+XRcb      casc_copy   vss         vss  sky130_fd_pr__res_high_po  w=1  l=69.4        $ as in lna_cs
+XRlt      vdd         level_copy  vss  sky130_fd_pr__res_high_po  w=1  l=16.8        $ as in lna_cd
+XRlb      level_copy  vss         vss  sky130_fd_pr__res_high_po  w=1  l=73.1        $ as in lna_cd
+XCcasc    casc_copy   vss         sky130_fd_pr__cap_mim_m3_1  w=10  l=10           $ 0.2 pF, 3 ns
+XClevel   level_copy  vss         sky130_fd_pr__cap_mim_m3_1  w=10  l=10           $ 0.2 pF, 3 ns
 
 * ----------------------------------------------------------------------------
-* Post-distortion bias
+* CG replica
 * ----------------------------------------------------------------------------
-* A constant 50 uA: the schematic sweep of the PD current at every corner
-* and at -40 and 85 C put the best value within 30 % of one current, while
-* an I/T^3 law missed it by a factor of two at the cold corners. The
-* replica is twenty times M5's width at M5's density. The two PD sides'
-* phase-lead networks meet at vbpd in antiphase, so the capacitor carries
-* only common mode. It holds vbpd still at the tone spacing, where the
-* outputs' even-order common mode would otherwise reach the PD gates and
-* skew the PD's IM3 against the main path's; 50 uA charges it in 20 ns.
-XMppd     vbpd      master    vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=15    l=0.5   nf=2
-+ ad=2.17  as=4.35  pd=15.58  ps=31.16
-* M5 replica, 5 uA in M5
-XMrpd     vbpd      vbpd      vss       vss   sky130_fd_pr__nfet_01v8      w=400    l=0.15  nf=80
-+ ad=58  as=59.4  pd=423.2  ps=433.8
-XCpd      vbpd      vss       sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+* Two of M1's twelve 8 um fingers, diode-connected, at twelve master
+* fingers: 1.86 mA in M1 at tt. The replica sits at Vds = Vgs, 0.77 V
+* against M1's 0.9 to 1.1 V, so M1 carries a third more per finger than
+* the replica. M1 sets only the match and the CG gain, which tolerate it.
+XMpcg     vbcg        master      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=60    l=0.5   nf=12
++ ad=8.7    as=10.15  pd=63.48   ps=74.06
+XMrcg     vbcg        vbcg        vss       vss   sky130_fd_pr__nfet_01v8      w=16    l=0.15  nf=2
++ ad=2.32   as=4.64   pd=16.58   ps=33.16
+
+* ----------------------------------------------------------------------------
+* CS replica
+* ----------------------------------------------------------------------------
+* Two of M2's twenty 8 um fingers under one 8 um cascode finger, at
+* eighteen master fingers (300 uA): 3.6 mA in M2. The cascode replica's
+* gate is on the cascode copy, so the replica's drain sits at M2's.
+XMpcs     vbcs        master      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=90    l=0.5   nf=18
++ ad=13     as=14.5   pd=95.22   ps=105.8
+XMccs     vbcs        casc_copy   tapcs     vss   sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
++ ad=2.32   as=2.32   pd=16.58   ps=16.58
+XMrcs     tapcs       vbcs        vss       vss   sky130_fd_pr__nfet_01v8      w=16    l=0.15  nf=2
++ ad=2.32   as=4.64   pd=16.58   ps=33.16
+XCcs      vbcs        vss         sky130_fd_pr__cap_mim_m3_1  w=16  l=16           $ replica noise filter
+
+* ----------------------------------------------------------------------------
+* CD replica
+* ----------------------------------------------------------------------------
+* Two of M4's twenty 10 um fingers under one 8 um finger of the follower
+* (low Vt, body on source), at seventeen master fingers (283 uA): 3.5 mA
+* in M4. The follower replica's gate is on the level copy, so the
+* replica's drain follows the output level. Above 1.8 V the output rises
+* past vbcd and the follower replica enters triode, which leaves the
+* replica's drain up to 0.15 V under the output.
+XMpcd     vbcd        master      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=85    l=0.5   nf=17
++ ad=13.05  as=13.05  pd=95.22   ps=95.22
+XMccd     vbcd        level_copy  tapcd     tapcd sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=1
++ ad=2.32   as=2.32   pd=16.58   ps=16.58
+XMrcd     tapcd       vbcd        vss       vss   sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=2
++ ad=2.9    as=5.8    pd=20.58   ps=41.16
+XCcd      vbcd        vss         sky130_fd_pr__cap_mim_m3_1  w=16  l=16           $ replica noise filter
+
+* ----------------------------------------------------------------------------
+* PD bias law
+* ----------------------------------------------------------------------------
+* PTAT cell: the 1:4 pair's gate-source difference, about n Ut ln 4,
+* across a res_high_po of the R1 type sets I = n Ut ln 4 / Rptat, 8.8 uA
+* at tt. The PD's third-order term then scales as I / (n Ut)^3, and its
+* weight at the output as R1, so the cancelling current rises with
+* temperature and falls with the load resistors.
+XMpa      ptat_n      ptat_p      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1
++ ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMpb      ptat_p      ptat_p      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1
++ ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMna      ptat_n      ptat_n      vss       vss   sky130_fd_pr__nfet_01v8      w=10    l=0.5   nf=2
++ ad=1.45   as=2.9    pd=10.58   ps=21.16
+XMnb      ptat_p      ptat_n      ptat_r    vss   sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=8
++ ad=5.8    as=7.25   pd=42.32   ps=52.9
+XRptat    ptat_r      vss         vss  sky130_fd_pr__res_high_po  w=1  l=19.2        $ sets 5.3 uA in M5
+
+* Start-up. While ptat_n is low, the long PMOS holds start_gate high and
+* the start device draws ptat_p down; once the cell runs, ptat_n pulls
+* start_gate to vss and the start device carries no current.
+XMsup     start_gate  vss         vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8     nf=1
++ ad=0.12   as=0.12   pd=1.42    ps=1.42
+XMsdn     start_gate  ptat_n      vss       vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1
++ ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMstart   ptat_p      start_gate  vss       vss   sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1
++ ad=0.29   as=0.29   pd=2.58    ps=2.58
+
+* PD replica: five copies of the PTAT current, 46 uA at tt, into forty of
+* M5's 5 um fingers (L = 0.3 um); M5's four fingers carry a tenth of it,
+* and 16 % more from their higher drain voltage. The capacitor holds vbpd
+* still at the tone spacing: the two PD sides' coupling networks meet at
+* vbpd in antiphase, so it carries only the outputs' common mode.
+XMppd     vbpd        ptat_p      vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=20    l=1     nf=5
++ ad=3.48   as=3.48   pd=25.74   ps=25.74
+XMrpd     vbpd        vbpd        vss       vss   sky130_fd_pr__nfet_01v8      w=200   l=0.3   nf=40
++ ad=29     as=30.45  pd=211.6   ps=222.18
+XCpd      vbpd        vss         sky130_fd_pr__cap_mim_m3_1  w=30  l=30           $ 1.8 pF common mode
 
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
 * en low shunts the reference, turns the mirrors off and pulls every vb
-* node low; pd_off pulls vbpd low alone.
-XMrefoff  ibias     en_b      vss       vss   sky130_fd_pr__nfet_01v8      w=4      l=0.15  nf=1
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMmoff    master    en        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2      l=0.35  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMcgoff   vbcg      en_b      vss       vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMcsoff   vbcs      en_b      vss       vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMcdoff   vbcd      en_b      vss       vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMpdoff   vbpd      pd_off    vss       vss   sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
+* node low; pd_off stops the PTAT cell and its start-up and pulls vbpd low.
+XMrefoff  ibias       en_b        vss       vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMmoff    master      en          vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMcgoff   vbcg        en_b        vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMcsoff   vbcs        en_b        vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMcdoff   vbcd        en_b        vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMpdoff   vbpd        pd_off      vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMptoff   ptat_p      pd_on       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMntoff   ptat_n      pd_off      vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMstoff   start_gate  pd_off      vss       vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 .ends lna_bias
-

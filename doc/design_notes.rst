@@ -145,6 +145,32 @@ capacitor corners come from the kit's ``parameters_res_*`` and
 ``parameters_cap_*`` files, not from the legacy ``rescap`` files, which leave
 the poly resistors and MIM capacitors at their nominal values.
 
+2.10 Resistor Heads in Series Segments
+--------------------------------------
+
+The first drawing split R1 into two series halves and the bias dividers into
+serpentines of seven segments. LVS merged the series pieces and matched, but
+each res_high_po instance carries its own contact heads, about
+345.8 ohm um / (w + 0.156 um). R1 read 465 ohm in place of 392 ohm, x sat
+91 mV low and the gain read 0.8 dB high (extracted, tt). Every schematic
+resistor is now one straight bar, and R1 is two parallel halves of
+w = 2.865 um, within 0.4 % of the schematic value.
+
+2.11 Gate Resistance of the CS Devices
+--------------------------------------
+
+Poly is 48.2 ohm per square, so M2's 8 um fingers contacted at one end gave
+about 43 ohm of gate resistance, an F - 1 term near 0.86 that no simulation
+shows, because the extraction is capacitance only. M1 and M2 are now
+contacted at both ends of every finger, which brings M2 to 11 to 15 ohm
+(hand estimate from the drawn squares).
+
+2.12 Via Under a MIM
+--------------------
+
+Magic flags a via2 under capm (capm.8), which KLayout's deck passes. The
+bottom plates are now reached through metal3 tabs beside the capm.
+
 3. Post-Distortion Bias Law
 ===========================
 
@@ -233,3 +259,331 @@ settles within 0.3 mV in the function bench at every corner, and the PD
 current was tuned again (M5 at 5.1 uA per side). The lift is 6.31 dB, with
 IIP3 of +1.31 dBm with PD on against -5.00 dBm with PD off. It falls to
 5.48 dB for a PD copy 10 % wider, so the margin is thin.
+
+4.2 neutral_loop_stability
+--------------------------
+
+The project's own row holds the loop gain of the neutralisation capacitors at
+-6 dB or less, in both modes, so that no encirclement of -1 is possible. The
+loop bench breaks the loop in the wires between ``lna_cd``'s far plates and
+the outputs. In differential mode the loop is the intended positive feedback
+(phase near -180 degrees). In common mode the cross-coupled capacitors act as
+Miller capacitors across the sinks and close a negative-feedback loop whose
+gain peaks near 6.6 GHz at a phase of about -12 degrees. That loop is far
+from -1 in phase, and K, Delta and the function bench's spur show no
+oscillation, but the row is missed. The attempts below were made on the
+schematic without wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Common mode, worst
+     - Differential, worst
+     - Flatness, worst
+     - Run
+   * - 1
+     - As built, Cn 12.5 um a side (320 fF)
+     - +6.27 dB (ff_cold)
+     - -6.07 dB (ff_cold)
+     - 1.20 dB (ss_hot)
+     - ``signoff sim signoff/lna.toml loop ac``
+   * - 2
+     - Cn 9 um a side
+     - -0.49 dB (ff_cold)
+     - -9.9 dB (ff_cold)
+     - 1.73 dB (ss_hot), missed
+     - tuning run at tt, ff_cold and ss_hot
+   * - 3
+     - Cn 12.5 um with 84 ohm of res_high_po in series
+     - -1.55 dB (ff_cold)
+     - -8.8 dB (ff_cold)
+     - 2.74 dB (ss_hot), missed
+     - tuning run at ff_cold and ss_hot
+
+The common-mode loop scales with Cn, and so does the peaking that the
+flatness row needs, so the row stays pending with the figure of attempt 1.
+
+5. Crossings of the Ranges
+==========================
+
+5.1 First-Landing Circuit
+-------------------------
+
+The shortest benches (ac, noise, sparam, pdlift and func) ran once at each
+crossing of the ranges on the committed circuit of commit ab3c6cb (schematic,
+estimated wire loads removed), with
+``signoff sim benches/crossings.toml ac noise sparam pdlift func --corner
+NAME``. The crossings are ss devices with res and cap low and ff devices with
+res and cap high, each at 1.62 and 1.98 V and at -40 and 85 C, and ff devices
+at 1.62 V and 85 C with res and cap low. Their figures are given in the
+following table (gain and ripple in dB, NF in dB, S11 in dB, IIP3 in dBm,
+power in mW, spur in dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least gain
+     - Ripple
+     - NF
+     - S11
+     - K
+     - IIP3 on / off
+     - Lift
+     - Power
+     - Spur
+   * - ss_low_1v62_cold
+     - 11.66
+     - 0.54
+     - 3.25
+     - -11.6
+     - 25.7
+     - -1.69 / -4.92
+     - 3.23
+     - 24.1
+     - -75
+   * - ss_low_1v62_hot
+     - 11.28
+     - 0.89
+     - 4.80
+     - -11.1
+     - 29.8
+     - -2.06 / -3.29
+     - 1.23
+     - 27.8
+     - -72
+   * - ss_low_1v98_cold
+     - 13.11
+     - 0.59
+     - 3.05
+     - -11.6
+     - 19.2
+     - -1.52 / -5.05
+     - 3.53
+     - 39.3
+     - -78
+   * - ss_low_1v98_hot
+     - 12.89
+     - 0.47
+     - 4.47
+     - -11.5
+     - 23.6
+     - -0.87 / -3.53
+     - 2.66
+     - 42.6
+     - -74
+   * - ff_high_1v62_cold
+     - 14.71
+     - 0.74
+     - 2.63
+     - -11.9
+     - 8.8
+     - -8.44 / -9.17
+     - 0.73
+     - 25.0
+     - -45
+   * - ff_high_1v62_hot
+     - 12.54
+     - 0.77
+     - 4.12
+     - -9.8
+     - 10.8
+     - -4.50 / -0.64
+     - -3.86
+     - 28.5
+     - -46
+   * - ff_high_1v98_cold
+     - 16.60
+     - 1.81
+     - 2.72
+     - -11.8
+     - 5.4
+     - -13.44 / -13.01
+     - -0.43
+     - 44.0
+     - -44
+   * - ff_high_1v98_hot
+     - 14.39
+     - 0.75
+     - 3.79
+     - -10.7
+     - 8.1
+     - -2.54 / -4.12
+     - 1.58
+     - 46.5
+     - -47
+   * - ff_low_1v62_hot
+     - 10.17
+     - 0.70
+     - 4.52
+     - -10.9
+     - 15.9
+     - 1.24 / 2.24
+     - -1.00
+     - 29.8
+     - -71
+
+Two crossings miss the iip3 row: ff_high_1v98_cold at -13.44 dBm and
+ff_high_1v62_cold at -8.44 dBm, and their 20 mismatch samples all miss too
+(-14.5 to -12.9 and -9.5 to -7.7 dBm). ff_high_1v98_cold also misses the
+flatness row at 1.81 dB. Every other row that holds at every corner holds at
+all nine crossings. The rows set at tt alone judge no crossing, but the lift is
+under 6 dB at all nine, and the power exceeds 40 mW at three of the four 1.98 V
+crossings.
+
+At the ff_high crossings the spur row's largest line (-44 to -47 dBc) sits one
+bin from the tone. The output amplitude still rises from 70.95 to 72.04 mV
+between 90 and 110 ns, and the supply current from 21.8 to 22.5 mA, so that
+line is the circuit's last settling in the window, not a spur. The row
+pd_bias_start read "not measured" at five crossings, because values of 0.02
+to 0.09 mV looked to the sign-off like figures without their unit's prefix;
+the func bench now lists that figure as printed.
+
+6. Budgets
+==========
+
+6.1 Where the IM3 Comes From
+----------------------------
+
+Each device of a group was replaced by a linear copy of itself: one copy
+driven at 0.02 of its terminal swing about the operating point and a second
+held at the operating point, with the terminal taking the second's current
+plus 50 times the difference. This keeps gm, gds and every capacitance, and
+divides the third-order terms by 2500. A group's share is the complex IM3
+with PD off, full less linearised, over full, at -40 dBm per tone, on the
+circuit of commit ab3c6cb (tuning runs on copies of the sign-off's own pdlift
+decks, which reproduce its IIP3). With every device linearised the IM3 falls
+to 0.06 to 0.39 % of full. The shares are given in the following table, as
+magnitude at phase in degrees, lower IM3 line first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ff_high_1v98_cold
+     - ff_high_1v62_cold
+   * - IIP3 of the lines, PD off
+     - -5.00, -4.68 dBm
+     - -7.40, -6.79 dBm
+     - -12.72, -13.01 dBm
+     - -9.17, -8.26 dBm
+   * - CG path (M1, R1)
+     - 0.08 at +33, 0.09 at +66
+     - 0.09 at +40, 0.12 at +64
+     - 0.00, 0.00
+     - 0.03 at +47, 0.04 at +71
+   * - CS path (M2, cascode, R2)
+     - 0.13 at +16, 0.15 at +30
+     - 0.07 at +19, 0.08 at +23
+     - 0.07 at -29, 0.07 at -5
+     - 0.13 at +21, 0.18 at +44
+   * - Output stage (M3, M4, mixer switches)
+     - 0.97 at -1, 0.96 at 0
+     - 0.95 at -1, 0.94 at -1
+     - 0.99 at 0, 0.99 at 0
+     - 0.98 at -1, 0.97 at -1
+   * - M4 alone
+     - 1.77 at -1, 1.79 at 0
+     - 1.64 at 0, 1.76 at +1
+     - 1.75 at +1, 1.75 at +1
+     - 2.16 at +25, 2.62 at +31
+   * - M3 alone
+     - 0.50 at +144, 0.51 at +152
+     - 0.26 at +127, 0.26 at +151
+     - 0.47 at +164, 0.47 at +164
+     - 0.45 at -174, 0.59 at -158
+   * - Mixer switches alone
+     - 0.67 at -79, 0.89 at -85
+     - 0.66 at -107, 0.91 at -115
+     - 0.35 at -87, 0.44 at -94
+     - 1.09 at -88, 1.66 at -91
+
+The output stage carries 0.94 to 0.99 of the IM3 everywhere, and inside it the
+sink M4 carries 1.6 to 2.6 times the net IM3, partly cancelled by M3 and by
+the mixer switches. The poly resistors contribute nothing, because the kit's
+res_high_po has no voltage coefficient in ngspice. At the ff_high crossings M4
+sits at 12 to 21 mV of overdrive (gm/Id 15 to 16 per volt), and the high
+resistors raise the gain at 1.8 GHz from 14.8 dB (ff_cold) to 18.2 dB, so
+the output swing, and M4's share of the IM3, grow, while nothing in a PD
+current held constant from the reference follows. With PD on, the PD pair's
+own IM3 term is 0.86 to 1.23 of the main path's at tt, within 11 degrees of
+antiphase, but only 0.37 to 0.48 at ss_hot (the upper line 28 to 34 degrees
+off) and 1.2 to 1.5 at the ff_high crossings, where it also grows faster than
+cubic (1.8 to 2.5 at -30 dBm).
+
+6.2 Where the Noise Comes From
+------------------------------
+
+The per-device output noise at 1.8 GHz was taken from ``.noise`` with one
+point per summary, on the circuit of commit ab3c6cb, PD on (the worse mode at
+every corner run). The devices' powers add to the total within 1e-6, and the
+NF matches the noise bench's. The shares are given in the following table, as
+a part of F - 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ss_low_1v62_hot
+   * - CG device M1
+     - 0.103
+     - 0.237
+     - 0.227
+   * - R1
+     - 0.229
+     - 0.278
+     - 0.363
+   * - CS devices M2
+     - 0.567
+     - 0.708
+     - 0.748
+   * - CS cascodes
+     - 0.009
+     - 0.015
+     - 0.016
+   * - R2
+     - 0.087
+     - 0.108
+     - 0.152
+   * - M3
+     - 0.079
+     - 0.118
+     - 0.172
+   * - M4
+     - 0.081
+     - 0.132
+     - 0.192
+   * - Mixer switches
+     - 0.002
+     - 0.005
+     - 0.005
+   * - PD pair
+     - 0.012
+     - 0.011
+     - 0.012
+   * - Gate-bias resistors of M2, M3, M4 and M5
+     - 0.059
+     - 0.065
+     - 0.096
+   * - Board (Ls loss, input bond wires)
+     - 0.030
+     - 0.036
+     - 0.036
+   * - F - 1 and NF
+     - 1.26, 3.54 dB
+     - 1.71, 4.34 dB
+     - 2.02, 4.80 dB
+
+The bias block, the decoupling and the supply bond wires reach both sides
+equally and give nothing at the differential output of the symmetric
+schematic. Against the plan's budget, M3 and M4 take 0.16 of F - 1 at tt
+where 0.04 was planned, and the CS devices 0.57 where 0.82 was planned, so
+the total matches the plan's 1.26. The kit's nfet_01v8 model carries flicker
+noise that still makes 8 % of the output noise at 1.8 GHz at tt (5.4 % from
+M2), because most of its bins have ef = 0.84.
