@@ -32,16 +32,19 @@ Xsource   emf  plane_p  plane_n  balun_source
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Currents are those of the p side.
+* Currents are those of the p side. The drawn core's devices are renumbered
+* by the extraction, so M1's current is read from its Ls, and M2's, M4's and
+* M5's from their replicas in lna_bias times the finger ratio (M2 20:2,
+* M4 26:2, M5 4:40).
 * The enable figures come from two more operating points, with en low and
 * then with pd_en low; vb_off_max_v is the largest of the four vb nodes.
 .control
 set num_threads=1
 op
-let i_cg_ma = @m.xlna.xcore.xcg.xm1p.msky130_fd_pr__nfet_01v8[id] * 1e3
-let i_cs_ma = @m.xlna.xcore.xcs.xm2p.msky130_fd_pr__nfet_01v8[id] * 1e3
-let i_cd_ma = @m.xlna.xcore.xcd.xm4p.msky130_fd_pr__nfet_01v8[id] * 1e3
-let i_pd_ua = @m.xlna.xcore.xpd.xm5p.msky130_fd_pr__nfet_01v8[id] * 1e6
+let i_cg_ma = i(l.xinp.lsrc) * 1e3
+let i_cs_ma = @m.xlna.xbias.xmrcs.msky130_fd_pr__nfet_01v8[id] * 10 * 1e3
+let i_cd_ma = @m.xlna.xbias.xmrcd.msky130_fd_pr__nfet_01v8[id] * 13 * 1e3
+let i_pd_ua = @m.xlna.xbias.xmrpd.msky130_fd_pr__nfet_01v8[id] * 0.1 * 1e6
 let idd_ma = -i(vsupply) * 1e3
 let en_high = v(en_drive)
 set en_high = "$&en_high"
@@ -70,7 +73,7 @@ echo "vb_off_max_v = $&vb_off_max_v"
 alter ven dc=$en_high
 alter vpd dc=0
 op
-let i_pd_ua_off = @m.xlna.xcore.xpd.xm5p.msky130_fd_pr__nfet_01v8[id] * 1e6
+let i_pd_ua_off = @m.xlna.xbias.xmrpd.msky130_fd_pr__nfet_01v8[id] * 0.1 * 1e6
 echo "i_pd_ua_off = $&i_pd_ua_off"
 .endc
 .end

@@ -6,12 +6,13 @@
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
-* Low-Vt in an isolated p-well, body on source, so that a is near 0.9 and
-* gm3' stays above 25 mS. Narrow, because its gate loads x.
-XM3p  vdd  gate3p  outp  outp  sky130_fd_pr__nfet_01v8_lvt  w=96  l=0.15  nf=12
-+ ad=13.92  as=16.24  pd=99.48  ps=116.06
-XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=96  l=0.15  nf=12
-+ ad=13.92  as=16.24  pd=99.48  ps=116.06
+* Low-Vt in an isolated p-well, body on source, so that a is near 0.9.
+* 20 fingers lift gm3' and the output pole. Cgs3 is bootstrapped from the
+* output, which gains more than x, so the wider gate peaks x a little.
+XM3p  vdd  gate3p  outp  outp  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.15  nf=20
++ ad=23.2  as=25.52  pd=165.8  ps=182.38
+XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.15  nf=20
++ ad=23.2  as=25.52  pd=165.8  ps=182.38
 
 * ----------------------------------------------------------------------------
 * Follower gate coupling and bias
@@ -30,31 +31,37 @@ XClev  level   vss     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 * ----------------------------------------------------------------------------
 * Sinks
 * ----------------------------------------------------------------------------
-* gm4 near gm3' sets the y path weight at the output.
-XM4p  outp  gate4p  vss  vss  sky130_fd_pr__nfet_01v8  w=200  l=0.15  nf=20
-+ ad=29.0  as=31.9  pd=205.8  ps=226.38
-XM4n  outn  gate4n  vss  vss  sky130_fd_pr__nfet_01v8  w=200  l=0.15  nf=20
-+ ad=29.0  as=31.9  pd=205.8  ps=226.38
+* gm4 near gm3' sets the y path weight at the output. 26 fingers carry
+* 30 % more current than 20 did, for the follower's output pole. The bias
+* replica copies one finger, so the current follows the count.
+XM4p  outp  gate4p  vss  vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
++ ad=37.7  as=40.6  pd=267.54  ps=288.12
+XM4n  outn  gate4n  vss  vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
++ ad=37.7  as=40.6  pd=267.54  ps=288.12
 
 * ----------------------------------------------------------------------------
 * Sink gate coupling and bias
 * ----------------------------------------------------------------------------
-* 1.8 pF is over ten times the gate; 2.5 kohm gives 5 ns.
-XCyp  gate4p  yp     sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XCyn  gate4n  yn     sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XRbp  vbcd   gate4p  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
-XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
+* 2.6 pF keeps the divider onto the sink gate above 0.9 at 2.5 GHz, where
+* the neutralised gate load rises. 1.2 kohm gives 3 ns: with 2.5 kohm the
+* sink current was still rising at the end of the function bench at ss.
+XCyp  gate4p  yp     sky130_fd_pr__cap_mim_m3_1  w=36  l=36
+XCyn  gate4n  yn     sky130_fd_pr__cap_mim_m3_1  w=36  l=36
+XRbp  vbcd   gate4p  vss  sky130_fd_pr__res_high_po  w=1  l=3.2
+XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=3.2
 
 * ----------------------------------------------------------------------------
 * Neutralisation
 * ----------------------------------------------------------------------------
 * The sink gate and drain swing in antiphase, so Cgd4 loads y four times
-* over. A cross-coupled 320 fF from each gate to the other output cancels
+* over. A cross-coupled 470 fF from each gate to the other output cancels
 * that Miller charge and then some: the surplus is a small positive
 * feedback that peaks the gain near 2.5 GHz against the x and y poles.
+* It also holds the least gain at ff_hot, and it sets the loop bench's
+* differential figure near -5 dB.
 * The far plates are ports of their own, joined to the outputs in lna_core,
 * so that the loop bench can break this loop between the blocks.
-XCnp  gate4p  neutraln  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
-XCnn  gate4n  neutralp  sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
+XCnp  gate4p  neutraln  sky130_fd_pr__cap_mim_m3_1  w=15.2  l=15.2
+XCnn  gate4n  neutralp  sky130_fd_pr__cap_mim_m3_1  w=15.2  l=15.2
 
 .ends lna_cd

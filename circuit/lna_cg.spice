@@ -16,9 +16,10 @@ XM1n  xn  gate  inn  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* 400 ohm sets gm1 R1 near 9 for the CG path; x pole at 5.4 GHz.
-XR1p  vdd  xp  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
-XR1n  vdd  xn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.77
+* 324 ohm sets gm1 R1 near 7.6. The drawn x node carries some 60 fF of
+* wiring, so the CG path gives up 1.7 dB of gain for a fifth more x pole.
+XR1p  vdd  xp  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.6
+XR1n  vdd  xn  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.6
 
 * ----------------------------------------------------------------------------
 * Gate bias and decoupling

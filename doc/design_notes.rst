@@ -587,3 +587,91 @@ where 0.04 was planned, and the CS devices 0.57 where 0.82 was planned, so
 the total matches the plan's 1.26. The kit's nfet_01v8 model carries flicker
 noise that still makes 8 % of the output noise at 1.8 GHz at tt (5.4 % from
 M2), because most of its bins have ef = 0.84.
+
+7. Post-Distortion Bias, Second Form
+====================================
+
+7.1 Law
+-------
+
+The PD current now comes from a weak-inversion PTAT cell in ``lna_bias``:
+a 1:4 pair of 5 um fingers at L = 0.5 um, a 1:1 PMOS mirror and a
+res_high_po of the R1 type,
+
+  I_PTAT = n Ut ln 4 / R_PTAT
+
+with R_PTAT of 19.2 um by 1 um. Five PTAT copies feed a replica of forty of
+M5's 5 um fingers at L = 0.3 um, and M5's four fingers carry a tenth of it.
+The PD's cubic term scales as I / (n Ut)^3 and reaches the output through R1,
+so the cancelling current rises with temperature and falls with the load
+resistors, which is what the law supplies. The current is 8.8 uA in the cell
+and 5.3 uA in each M5 at tt, 6.4 and 3.6 uA at ss_cold and 8.4 and 4.8 uA at
+ss_hot. It also rises 17 to 20 % from 1.62 to 1.98 V at fixed process and
+temperature, half from the cell and half from the drain voltages of the PMOS
+copy and of M5. M5 went from L = 0.15 to 0.3 um, which cut the excess of its
+current over the finger ratio, caused by its higher drain voltage, from two
+times to 16 %. The PTAT cell is the only self-biased cell. A long PMOS holds
+a start device on while the cell is off, and the cell turns it off once it
+runs (under 1 pA in operation). pd_en low stops the cell and its start-up.
+
+Every replica is now a whole number of unit fingers of its core device. The
+CS replica (two of M2's 8 um fingers) sits under one cascode finger whose gate
+is on a copy of the cascode divider, and the CD replica (two of M4's 10 um
+fingers) under one low-Vt follower finger on a copy of the level divider, so
+that each replica's drain sits within 50 mV of its core device's at 1.62 V.
+Above 1.8 V the follower copy enters triode and the M4 replica's drain falls
+up to 0.19 V short, so M4's current spans 2.88 mA (ss_cold) to 4.61 mA
+(ff_hot). The CG replica is a plain diode of two of M1's fingers. PMOS
+mirrors of L = 1 um tracked the supply better but delayed the bias by 10 ns
+after en, and the function bench's spur row then read -34.3 dBc at ss_cold,
+so L = 0.5 um was kept.
+
+7.2 Choice and Attempts
+-----------------------
+
+The law was chosen from PD-off and PD-on runs of the first landing at the five
+corners and nine crossings, from which the complex IM3 of each line predicts
+the best PD current of every case and the IIP3 of any law. A constant
+current, T/R, T^1.5/R, T^2/R, T^1.5/R^2, T^2/R^2 and T^3 predicted a worst
+IIP3 over the five corners of -7.0, -4.7, -5.1, -5.6, -5.7, -6.3 and
+-6.2 dBm, so T/R was taken. The review of the change (design review, P3)
+showed that these predictions do not hold for the changed circuit, whose own
+best currents lie 0.7 to 2.3 times the delivered one. Scaling M4's current by
+0.7 or 1.3 moved IIP3 with PD off by 0.5 dB at most at the cold corners,
+while R1 or R2 alone at the high corner cost 1.2 to 1.5 dB, so the main
+path's IM3 follows the gain rather than the sink's bias, and M4's bias law was
+left alone. The attempts are given in the following table (tuning runs with
+hsa, and ``signoff sim`` on a scratch configuration with the crossings for
+attempt 3; schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IIP3 with PD on (dBm): tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - Worst crossing
+   * - 1
+     - Unit-finger replicas, PMOS at L = 1 um, PTAT law, M5 as eight 5 um
+       fingers at L = 0.3 um
+     - -0.62, -6.53, -4.92, -2.81, +2.92
+     - -10.30 dBm
+   * - 2
+     - M5 back to four fingers, PD gate resistor from 0.7 to 0.6 um,
+       R_PTAT from 14.4 to 19.2 um
+     - +1.71, -5.89, -4.65, -3.13, +2.52
+     - -9.80 dBm; spur -34.3 dBc at ss_cold
+   * - 3
+     - PMOS master and copies back to L = 0.5 um, copy counts 12, 18 and 17
+     - +1.50, -5.63, -4.63, -2.96, +2.69
+     - -10.13 dBm
+
+Attempt 3 was built. Against the first landing (+1.51, -4.79, -5.63, -5.31
+and +2.49 dBm) it lifts ss_hot by 1.0 dB, ff_cold by 2.4 dB and the two cold
+crossings with R and C high by 3.0 and 3.4 dB, and it costs ss_cold 0.8 dB.
+The lift is 6.42 dB at tt, 3.82 dB at ss_cold, 2.82 dB at ss_hot, 4.65 dB at
+ff_cold and 2.65 dB at ff_hot. What still limits it is the phase of the PD's
+IM3 against the main path's, which follows the resistor and capacitor corner:
+about -15 to -35 degrees on the upper line with R and C high and +10 to +25
+degrees with them low, with the two lines about 18 degrees apart. The gate
+high-pass gives less lead as its R C rises, while the x and y poles lag more.

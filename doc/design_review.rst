@@ -132,3 +132,150 @@ described in the design notes.
      - Not built yet: the model must take complex a3 and a5 from a sweep
        that records output phase as well as amplitude.
      - pending item model
+
+2. Review of the First Landing
+==============================
+
+The landed circuit was read block by block and run on a clean clone, and its
+failing cases were shown on the committed benches (schematic). The table below
+gives each case, its severity, the fix or the reason for none, and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The PD held only at tt. The lift was 6.3 dB at tt and 1.7 to 4.2 dB
+       at the other corners, and IIP3 with PD on stood 0.33 dB over its
+       limit at ss_hot, because a PD current held constant from the
+       reference follows neither end of the main path's IM3.
+     - high
+     - Per-block IM3 shares first (design notes, Section 6.1), then a PD
+       current from a weak-inversion PTAT cell with unit-finger replicas
+       (design notes, Section 7). The strength now tracks; the phase of the
+       PD's IM3 still follows the R and C corner, and the rows it leaves
+       missed stand in the pending list.
+     - rows iip3, pd_lift and the own row pd_lift_corners at every corner
+   * - S2
+     - ff devices at 1.62 V and -40 C with R and C high gave -8.3 dBm with
+       PD on, and at 85 C the PD cost 3.7 dB.
+     - high
+     - Every crossing was run (design notes, Section 5). Each crossing that
+       misses a row is a corner of ``signoff/lna.toml``.
+     - the added corners of ``signoff/lna.toml``
+   * - S3
+     - Twenty mismatch samples at ss_hot reached -6.14 dBm.
+     - high
+     - The PTAT law lifts ss_hot; ``make mismatch`` runs twenty samples at
+       the worst corner with a seed of its own (design notes, Section 8).
+     - ``make mismatch``, recorded
+   * - S4
+     - Flatness had 0.13 dB of margin at ss_hot, resting on neutralisation
+       peaking, and drawn wiring loads x, y and the outputs.
+     - high
+     - The core is drawn and every row runs on the extracted core. The
+       drawn node capacitances were read before the bandwidth was retuned
+       (design notes, Section 9).
+     - row gain_flatness on the extracted core at every corner
+   * - S5
+     - The neutralisation capacitors close a loop that no bench showed.
+     - medium
+     - The loop bench breaks it, differential and common mode. The
+       common-mode loop reaches +6.3 dB at ff_cold (negative-feedback
+       phase, no oscillation seen), and the own row stays pending after
+       three attempts (design notes, Section 4.2).
+     - own row neutral_loop_stability
+   * - S6
+     - On a fresh clone ``make`` printed 11 rows as not measured and passed,
+       and ran its benches one after another.
+     - medium
+     - ``make`` builds its own Python environment from
+       ``requirements.txt``, runs every bench in one ``signoff sim -j``
+       call and fails on a row that was not measured.
+     - ``make`` on a clean clone with an empty HOME
+   * - S7
+     - The sign-off reads devices with ``ngbehavior=hsa``; the design notes
+       did not say which mode the tuning runs used.
+     - medium
+     - ``benches/.spiceinit`` holds the mode; the earlier tuning figures are
+       marked as made without it (design notes, Section 1).
+     - every later tuning run
+   * - S8
+     - The bias replicas were single fingers of fitted width at Vds = Vgs.
+     - medium
+     - Every replica is a whole number of its core device's unit fingers,
+       and the CS and CD replicas sit under replicas of the devices above
+       them, so their drains follow the core's.
+     - rows at every corner and in the mismatch samples
+   * - S9
+     - M3 with its body on its source needs its own p-well in deep n-well,
+       whose capacitance the schematic lacked.
+     - medium
+     - M3 is drawn in four p-wells of one deep n-well; the extraction
+       carries the well capacitance (29 fF from each output to vdd).
+     - every row on the extracted core
+
+3. Review of the Post-Distortion Bias Change
+===========================================
+
+The PD bias change (a PTAT law and unit-finger replicas) was reviewed before
+it was built, by working concrete cases at the worst corners on its scratch
+circuit (schematic). The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - At ss_cold the nominal IIP3 with PD on falls to -5.63 dBm, and 3 of
+       20 mismatch samples fall below -6 dBm (worst -6.19 dBm). The first
+       landing's samples there held (worst -5.96 dBm). Scaling the PD
+       current by 0.8 or 1.2 does not clear it, so the cause is the phase
+       of the upper IM3 line at high R and C, not the bias.
+     - high
+     - None in the bias law. A phase network that tracks R and C was
+       sought next (design notes, Section 7).
+     - ``make mismatch``; row iip3 at ss_cold
+   * - P2
+     - At the crossing ff, 1.98 V, -40 C with R and C high, IIP3 with PD on
+       is -10.13 dBm (-13.03 dBm off), and no PD current reaches -6 dBm.
+     - high
+     - None in the bias law; the crossing is a corner of the configuration,
+       and the row stands pending with its figure.
+     - row iip3 at that corner
+   * - P3
+     - The law was scored on best currents taken from the first landing's
+       circuit, which do not hold for the changed one.
+     - medium
+     - The scores are kept as the reason for the choice, and the delivered
+       circuit's own best currents are recorded (design notes, Section 7).
+     - design notes
+   * - P4
+     - The PD current rises 17 to 20 % from 1.62 to 1.98 V at fixed process
+       and temperature, half of it from the PTAT cell and half from the
+       PMOS copy's and M5's drain voltages.
+     - low
+     - Stated in the law's description; no row fails from it.
+     - rows iip3 at the 1.62 and 1.98 V corners
+   * - P5
+     - The CD replica's follower copy enters triode at 1.98 V, so M4's
+       current rises 32 % from tt to ff_hot.
+     - low
+     - Stated; power is a row at tt only (34.6 mW).
+     - row power
+   * - P6
+     - Two statements of the PD current at ss_cold disagreed.
+     - low
+     - Corrected in the design notes.
+     - design notes

@@ -73,6 +73,7 @@ RES_SPACE    = 0.60     # poly to poly in a resistor group
 RES_COVER    = 0.20     # rpm, psdm and npc past poly
 MIM_PLATE    = 0.14     # bottom plate past capm
 MIM_CUT      = 0.14     # capm past via3
+STRIPE       = 0.26     # metal1 stripe, via enclosure only
 
 
 # ----------------------------------------------------------------------------
@@ -218,7 +219,7 @@ def mos_row(canvas, x0, y0, width, length, islands, sides, busses, lvt=False, ri
         canvas.cuts("licon", centre - 0.085, y0 + 0.1, centre + 0.085, y0 + width - 0.1, 0.17, 0.17)
         canvas.rect("li", centre - 0.085, y0 + 0.02, centre + 0.085, y0 + width - 0.02)
         canvas.cuts("mcon", centre - 0.085, y0 + 0.1, centre + 0.085, y0 + width - 0.1, 0.17, 0.19)
-        canvas.rect("met1", centre - 0.16, y0 + 0.04, centre + 0.16, y0 + width - 0.04)
+        canvas.rect("met1", centre - STRIPE / 2, y0 + 0.04, centre + STRIPE / 2, y0 + width - 0.04)
 
     # Gate fingers and contact bars, one bar a run of like fingers and side
     def contacted(net, side):
@@ -536,6 +537,24 @@ def bands(width, count, bottom=0.3, gap=0.4):
             for index in range(count)]
 
 
+SIGNAL_STRAP = 0.7      # signal strap height
+
+
+def spread_bands(width, heights, bottom=0.3):
+    """Strap bands of the given heights spread evenly over a finger.
+
+    Signal straps are kept thin because each one crosses every other
+    net's stripes; the gaps between them are as wide as the finger allows.
+    """
+    top = width - 0.1
+    gap = (top - bottom - sum(heights)) / (len(heights) - 1)
+    result, y = [], bottom
+    for height in heights:
+        result.append((snap(y), snap(y + height)))
+        y += height + gap
+    return result
+
+
 def ring_tie(canvas, router, row, net, corners=("bottom", "bottom")):
     """Tie a row's ring to its net's trunks at one corner on each side."""
     x1, y1, x2, y2 = row.box
@@ -692,7 +711,7 @@ def draw_cg(canvas, router, block, y):
     islands = interleaved(fingers, ("inp", "gate", "xp"), ("inn", "gate", "xn"), "vss")
     x0 = -row_width(islands, length) / 2
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["xp", "inp", "inn", "xn"], bands(width, 4)))
+    straps = dict(zip(["xp", "inp", "inn", "xn"], spread_bands(width, [SIGNAL_STRAP] * 4)))
     row = mos_row(canvas, x0, y0, width, length, islands, {"gate": "both"},
                   [(net, *band) for net, band in straps.items()])
     for net, band in straps.items():
@@ -795,7 +814,7 @@ def draw_followers(canvas, router, block, y):
                    - (HEAD_GAP + HEAD + RING_MARGIN + RING + 0.5 + 1.03 + 0.4)) + 0.5
     y += overhang
     per_well = fingers // 2
-    straps = dict(zip(["outp", "vdd", "outn"], bands(width, 3)))
+    straps = dict(zip(["outp", "vdd", "outn"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP])))
 
     def islands(out, gate):
         island = [out] + [gate, "vdd", gate, out] * (per_well // 2)
@@ -869,7 +888,7 @@ def draw_sinks(canvas, router, block, y):
     islands = interdigitated(fingers, "vss", ("gate4p", "outp"), ("gate4n", "outn"))
     x0 = -row_width(islands, length) / 2
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["outn", "vss", "outp"], bands(width, 3)))
+    straps = dict(zip(["outn", "vss", "outp"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP])))
     row = mos_row(canvas, x0, y0, width, length, islands, {"gate4p": "top", "gate4n": "bottom"},
                   [(net, *band) for net, band in straps.items()])
     strap_out(router, row, "outp", "p", straps["outp"], y0)
@@ -922,7 +941,7 @@ def draw_cs(canvas, router, block, y):
     islands = interleaved(fingers, ("midp", "casc", "yp"), ("midn", "casc", "yn"), "vss")
     x0 = -row_width(islands, length) / 2
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["yp", "midp", "midn", "yn"], bands(width, 4)))
+    straps = dict(zip(["yp", "midp", "midn", "yn"], spread_bands(width, [SIGNAL_STRAP] * 4)))
     row = mos_row(canvas, x0, y0, width, length, islands, {"casc": "top"},
                   [(net, *band) for net, band in straps.items()])
     for net, band in straps.items():
