@@ -24,8 +24,11 @@ XCxp   gate3p  xp      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 XCxn   gate3n  xn      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 XRxp   level   gate3p  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 XRxn   level   gate3n  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
-XRlt   vdd     level   vss  sky130_fd_pr__res_high_po  w=1  l=16.8
-XRlb   level   vss     vss  sky130_fd_pr__res_high_po  w=1  l=73.1
+* The divider is four times wider than the replica's copy, because x's
+* fall at enable drags the level through both Cx, and at 1.2 kohm the level
+* settles in 5 ns where at 4.6 kohm it took 80 ns. It draws 0.2 mA.
+XRlt   vdd     level   vss  sky130_fd_pr__res_high_po  w=4  l=16.8
+XRlb   level   vss     vss  sky130_fd_pr__res_high_po  w=4  l=73.1
 XClev  level   vss     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
 * ----------------------------------------------------------------------------
