@@ -7,8 +7,8 @@
 * Input coupling and gate bias
 * ----------------------------------------------------------------------------
 * 1.8 pF is over ten times the gate; 2.5 kohm gives 5 ns.
-XCcp  inp   gatep  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XCcn  inn   gaten  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCcp  gatep  inp   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCcn  gaten  inn   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XRbp  vbcs  gatep  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 XRbn  vbcs  gaten  vss  sky130_fd_pr__res_high_po  w=1  l=6.5
 

@@ -675,3 +675,104 @@ IM3 against the main path's, which follows the resistor and capacitor corner:
 about -15 to -35 degrees on the upper line with R and C high and +10 to +25
 degrees with them low, with the two lines about 18 degrees apart. The gate
 high-pass gives less lead as its R C rises, while the x and y poles lag more.
+
+9. Drawn Core and Extracted Bandwidth
+=====================================
+
+9.1 Layout
+----------
+
+``layout/lna_core.py`` draws the core from layers with klayout.db and reads
+every w, l and nf from the four block netlists. The p half lies at negative x
+and the n half is its mirror image. A centre column holds, from the bottom,
+M1, R1, the PD pair, M3, M4, the stacked Cn pair, R2, the cascodes and M2.
+Each half has a column of MIMs (Ccs, Cx, the divider capacitor, Cy and Cg),
+each net has a metal3 trunk between the centre column and its half's
+column, rows reach the trunks on metal2 and the MIMs on metal4, and the two
+bias dividers are straight bars along the top edge. Every transistor pair is
+interdigitated ABAB with end dummies inside its own tap ring, and both ends
+of every M1 and M2 gate are contacted. M3 sits in four p-wells (p n p n) of
+one deep n-well with its body on its source. R1 and R2 are interleaved
+between dummies tied to vss. Each MIM's bottom plate lies on its
+lower-impedance node (x, y, the inputs, the outputs, vss), where its
+capacitance to the substrate does least harm. The core measures
+177.2 um by 149.9 um, 0.0266 mm^2 (``signoff run signoff/lna_core.toml``).
+
+9.2 Flatness Lost in Extraction
+-------------------------------
+
+With the first drawing the extracted core lost the flatness row at four
+corners: 2.17 dB at tt, 3.06 dB at ss_cold, 3.91 dB at ss_hot and 1.51 dB at
+ff_hot, against 0.57 to 1.20 dB on the schematic (``signoff sim
+signoff/lna.toml ac`` with the layout key). The drawn capacitance on the
+nodes that set the poles was far above the 6 to 10 fF that the schematic had
+estimated. The p side's x node carried 26 fF to vss and 20 fF to the input
+(M1's drain and source stripes), y 28 fF to vss and 20 fF to the cascode's
+source, the output 53 fF to vss and 60 fF to vdd (29 fF of it the p-well to
+deep n-well junction of M3), and the M4 gate 23 fF to vss. With every wiring
+capacitor deleted the extracted core matched the schematic within 0.2 dB,
+and even then ss_hot read 1.48 dB, so the slow corners needed bandwidth from
+the circuit as well as shorter wires. The metal coefficients make a thin
+wire's fringe, about 40 aF per um of edge, its main term, so a wire's cost
+follows its length on any layer.
+
+The attempts are given in the following table (extracted; ``signoff sim
+signoff/lna.toml ac sparam noise`` at the five corners on the scratch core of
+each attempt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Flatness: tt, ss_cold, ss_hot, ff_cold, ff_hot (dB)
+     - Least gain, worst (dB)
+   * - 0
+     - First drawing
+     - 2.17, 3.06, 3.91, 0.62, 1.51
+     - 10.50 (ff_hot)
+   * - 1
+     - Signal straps 0.7 um high and spread over the fingers; M3 16 and
+       M4 26 fingers
+     - 1.71, 2.43, 3.18, 0.49, 1.23
+     - 10.60 (ff_hot)
+   * - 2
+     - R1 from 392 to 324 ohm; Cn from 320 to 430 fF
+     - 1.18, 1.90, 2.69, 0.87, 0.76
+     - 10.66 (ff_hot)
+   * - 3
+     - M3 20 fingers; Cy from 1.8 to 2.6 pF; Cn 470 fF; drain and source
+       stripes 0.26 um wide
+     - 0.93, 1.64, 2.37, 1.05, 0.56
+     - 10.60 (ff_hot); spur -33 dBc at ss_cold and ss_hot
+   * - 4
+     - Sink gate bias resistor from 2.2 to 1.2 kohm
+     - 0.89, 1.57, 2.28, 1.05, 0.54
+     - 10.51 (ff_hot)
+
+Attempt 4 was built. Attempt 3 broke the spur row because the larger Cy on
+the 2.2 kohm sink-gate resistor slowed the sink's current after enable, and
+the lower resistor of attempt 4 mended it. The flatness at the slow corners
+trades against the least gain at ff_hot and the neutralisation loop: a larger
+Cn flattens tt and ff_hot and holds the gain at ff_hot, but raises both loop
+modes, while a smaller one drops ff_hot's least gain under 10.3 dB. A what-if
+with ideal series inductors of 3 nH on R1 and 2 nH on R2 (a model, not the
+kit's devices) still left ss_hot at 1.48 dB, so no peaking inductor was
+planned. The costs of attempt 4 are 4.3 mW of power at tt (38.7 mW), 0.07 to
+0.11 dB of NF, the PD's alignment, which was retuned afterwards (Section
+10), and the neutralisation loop, differential -4.2 to -6.0 dB and common
+mode +5.8 to +9.0 dB. The flatness row stays pending at ss_hot with the
+figure of the sign-off run.
+
+9.3 Settling After Enable
+-------------------------
+
+With the bandwidth retune and the second-form bias the function bench's
+spur row read -39.8 dBc at ss_hot. The output's DC level was still rising by
+1 mV per ns in the window, 85 ns after en. The follower's level node, a
+4.6 kohm divider with 0.8 pF, is dragged down through both Cx when x falls
+at enable, and its recovery through the divider and the Cx pair took some
+80 ns. The divider is now four times wider (1.2 kohm, 0.2 mA), and the row
+reads -42.1 dBc at ss_hot and -42.4 dBc at ss_cold. The remaining skirt
+comes from the CS and sink gates' bias, whose tails of 10 to 20 ns follow
+the replicas' slow approach to their last millivolts.

@@ -1011,7 +1011,7 @@ def draw_columns(canvas, router, blocks):
     for side in ("p", "n"):
         bias = ("casc", cs["XCc"]) if side == "p" else ("level", cd["XClev"])
         column = [
-            (cs["XCc" + side], "in" + side, "gatecs" + side),
+            (cs["XCc" + side], "gatecs" + side, "in" + side),
             (cd["XCx" + side], "gate3" + side, "x" + side),
             (bias[1], bias[0], "vss"),
             (cd["XCy" + side], "gate4" + side, "y" + side),
