@@ -701,21 +701,28 @@ def load_pair(canvas, router, y, width, length, nets, near):
     return heads[0][1][3] + RES_COVER
 
 
+def shared_gate_row(canvas, router, device, y, gate, bars, first, second, strap_order):
+    """Interleaved pair on one gate net, its signal straps out to the trunks."""
+    width, fingers = finger(device)
+    length = device["l"]
+    islands = interleaved(fingers, (first[0], gate, first[1]), (second[0], gate, second[1]), "vss")
+    x0 = -row_width(islands, length) / 2
+    y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
+    straps = dict(zip(strap_order, spread_bands(width, [SIGNAL_STRAP] * 4)))
+    row = mos_row(canvas, x0, y0, width, length, islands, {gate: bars},
+                  [(net, *band) for net, band in straps.items()])
+    for net, band in straps.items():
+        strap_out(router, row, net, net[-1], band, y0)
+    return row
+
+
 # ----------------------------------------------------------------------------
 # Common-gate pair
 # ----------------------------------------------------------------------------
 def draw_cg(canvas, router, block, y):
     """M1 pair, its gate resistor and the R1 loads; returns the top."""
-    width, fingers = finger(block["XM1p"])
-    length = block["XM1p"]["l"]
-    islands = interleaved(fingers, ("inp", "gate", "xp"), ("inn", "gate", "xn"), "vss")
-    x0 = -row_width(islands, length) / 2
-    y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["xp", "inp", "inn", "xn"], spread_bands(width, [SIGNAL_STRAP] * 4)))
-    row = mos_row(canvas, x0, y0, width, length, islands, {"gate": "both"},
-                  [(net, *band) for net, band in straps.items()])
-    for net, band in straps.items():
-        strap_out(router, row, net, net[-1], band, y0)
+    row = shared_gate_row(canvas, router, block["XM1p"], y, "gate", "both",
+                          ("inp", "xp"), ("inn", "xn"), ["xp", "inp", "inn", "xn"])
     for side in ("p", "n"):
         for bar_side in ("top", "bottom"):
             bar_out(canvas, router, row, "gate", side, bar_side)
@@ -936,16 +943,8 @@ def draw_cs(canvas, router, block, y):
     y = load_pair(canvas, router, y, r2["w"], r2["l"], ("yp", "yn"), "top") + 1.5
 
     # Cascodes
-    width, fingers = finger(block["XM2cp"])
-    length = block["XM2cp"]["l"]
-    islands = interleaved(fingers, ("midp", "casc", "yp"), ("midn", "casc", "yn"), "vss")
-    x0 = -row_width(islands, length) / 2
-    y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["yp", "midp", "midn", "yn"], spread_bands(width, [SIGNAL_STRAP] * 4)))
-    row = mos_row(canvas, x0, y0, width, length, islands, {"casc": "top"},
-                  [(net, *band) for net, band in straps.items()])
-    for net, band in straps.items():
-        strap_out(router, row, net, net[-1], band, y0)
+    row = shared_gate_row(canvas, router, block["XM2cp"], y, "casc", "top",
+                          ("midp", "yp"), ("midn", "yn"), ["yp", "midp", "midn", "yn"])
     bar_out(canvas, router, row, "casc", "p", "top")
     ring_tie(canvas, router, row, "vss")
     y = row.box[3] + 1.5
