@@ -12,8 +12,8 @@
 * meet at vbpd in antiphase, so vbpd is the network's differential AC
 * ground; its capacitor in lna_bias holds the common mode. The 41 fF shunt
 * trims the gate drive to about 0.8.
-XCp   outp   gatep  sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
-XCn   outn   gaten  sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
+XCp   gatep  outp   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
+XCn   gaten  outn   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
 XCsp  gatep  vss    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5                 $ gate drive trim
 XCsn  gaten  vss    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5                 $ gate drive trim
 XRbp  vbpd   gatep  vss  sky130_fd_pr__res_high_po  w=1  l=0.6               $ lead centred at tt

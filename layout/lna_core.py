@@ -716,6 +716,26 @@ def shared_gate_row(canvas, router, device, y, gate, bars, first, second, strap_
     return row
 
 
+def source_pair_row(canvas, router, device, y0, first, second, strap_nets, strap_bands):
+    """Interdigitated pair with sources on vss; first and second are (gate, drain).
+
+    The first gate's bar is on top and the second's below; strap_nets gives
+    the straps from the bottom, with vss between the two drains.
+    """
+    width, fingers = finger(device)
+    length = device["l"]
+    islands = interdigitated(fingers, "vss", first, second)
+    x0 = -row_width(islands, length) / 2
+    straps = dict(zip(strap_nets, strap_bands))
+    row = mos_row(canvas, x0, y0, width, length, islands, {first[0]: "top", second[0]: "bottom"},
+                  [(net, *band) for net, band in straps.items()])
+    for drain in (first[1], second[1]):
+        strap_out(router, row, drain, drain[-1], straps[drain], y0)
+    bus_ties(canvas, row, straps["vss"], y0)
+    ring_tie(canvas, router, row, "vss")
+    return row
+
+
 # ----------------------------------------------------------------------------
 # Common-gate pair
 # ----------------------------------------------------------------------------
@@ -748,21 +768,13 @@ def draw_cg(canvas, router, block, y):
 # ----------------------------------------------------------------------------
 def draw_pd(canvas, router, block, y):
     """M5 pair with its gate coupling, shunt and bias; returns the top."""
-    width, fingers = finger(block["XM5p"])
-    length = block["XM5p"]["l"]
+    width, _ = finger(block["XM5p"])
     coupling, shunt = block["XCp"], block["XCsp"]
     half = max(coupling["l"] / 2 + MIM_PLATE, width / 2 + HEAD_GAP + HEAD + RING_MARGIN + RING) + 0.5
     centre = y + half
     y0 = centre - width / 2
-    islands = interdigitated(fingers, "vss", ("pdgatep", "xn"), ("pdgaten", "xp"))
-    x0 = -row_width(islands, length) / 2
-    straps = dict(zip(["xn", "vss", "xp"], bands(width, 3)))
-    row = mos_row(canvas, x0, y0, width, length, islands, {"pdgatep": "top", "pdgaten": "bottom"},
-                  [(net, *band) for net, band in straps.items()])
-    strap_out(router, row, "xp", "p", straps["xp"], y0)
-    strap_out(router, row, "xn", "n", straps["xn"], y0)
-    bus_ties(canvas, row, straps["vss"], y0)
-    ring_tie(canvas, router, row, "vss")
+    row = source_pair_row(canvas, router, block["XM5p"], y0, ("pdgatep", "xn"), ("pdgaten", "xp"),
+                          ["xn", "vss", "xp"], bands(width, 3))
 
     landings = []
     for side, gate, out in (("p", "pdgatep", "outp"), ("n", "pdgaten", "outn")):
@@ -773,16 +785,17 @@ def draw_pd(canvas, router, block, y):
         bar_x = bar[0] + 0.16 if side == "p" else bar[2] - 0.16
         canvas.via(bar_x, (bar[1] + bar[3]) / 2, "met1", "met2", 0.32, bar[3] - bar[1])
 
-        # Coupling capacitor: top plate on the output, bottom plate on the gate
+        # Coupling capacitor: bottom plate on the output, top plate on the gate
         inner = abs(row.box[0]) + 1.5 + MIM_PLATE
         cx1 = sign * inner
         cx2 = sign * (inner + coupling["w"])
         mim(canvas, min(cx1, cx2), centre - coupling["l"] / 2, coupling["w"], coupling["l"])
-        edge = sign * (inner - MIM_PLATE)
-        canvas.rect("met3", edge, bar[1] - 0.2, edge - sign * 1.3, bar[3] + 0.2)
-        canvas.via(edge - sign * 0.8, (bar[1] + bar[3]) / 2, "met2", "met3", 0.6, 0.72)
+        landing = sign * (inner - MIM_PLATE - 1.6)
+        canvas.via(landing, (bar[1] + bar[3]) / 2, "met2", "met4", 0.6, 0.72)
+        canvas.rect("met4", landing - sign * 0.3, bar[1] - 0.05, sign * (inner + 0.5), bar[3] + 0.05)
         link_y = sorted((flip(centre + coupling["l"] / 2 - 1.5), flip(centre + coupling["l"] / 2 - 0.5)))
-        router.link(out, side, link_y[0], link_y[1], sign * (inner + coupling["w"] - 0.5), "met4")
+        start = bottom_tab(canvas, sign * (inner + coupling["w"] + MIM_PLATE), sign, *link_y)
+        router.link(out, side, link_y[0], link_y[1], start, "met4")
 
         # Shunt capacitor beside it, on the far side of the gate bar's row
         sx_inner = inner + coupling["w"] + 1.48
@@ -890,18 +903,10 @@ def draw_followers(canvas, router, block, y):
 # ----------------------------------------------------------------------------
 def draw_sinks(canvas, router, block, y):
     """M4 pair and its gate bias resistors; returns the top."""
-    width, fingers = finger(block["XM4p"])
-    length = block["XM4p"]["l"]
-    islands = interdigitated(fingers, "vss", ("gate4p", "outp"), ("gate4n", "outn"))
-    x0 = -row_width(islands, length) / 2
+    width, _ = finger(block["XM4p"])
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    straps = dict(zip(["outn", "vss", "outp"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP])))
-    row = mos_row(canvas, x0, y0, width, length, islands, {"gate4p": "top", "gate4n": "bottom"},
-                  [(net, *band) for net, band in straps.items()])
-    strap_out(router, row, "outp", "p", straps["outp"], y0)
-    strap_out(router, row, "outn", "n", straps["outn"], y0)
-    bus_ties(canvas, row, straps["vss"], y0)
-    ring_tie(canvas, router, row, "vss")
+    row = source_pair_row(canvas, router, block["XM4p"], y0, ("gate4p", "outp"), ("gate4n", "outn"),
+                          ["outn", "vss", "outp"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP]))
     landings = []
     for side, gate, bar_side in (("p", "gate4p", "top"), ("n", "gate4n", "bottom")):
         bar = bar_out(canvas, router, row, gate, side, bar_side)

@@ -10,7 +10,6 @@ $PYTHON_EXE layout/plot.py [output.png] [width_px]
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 GDS    = os.path.join("build", "layout", "lna_core.gds")
