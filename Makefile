@@ -61,7 +61,8 @@ build/layout/lna_core.gds: layout/lna_core.py circuit/lna_cg.spice circuit/lna_c
 
 # Datasheet plots, committed with their generators
 plots: $(VENV)/ready layout
-	-signoff sim $(CONFIG) sparam pdlift -j $(JOBS) > /dev/null
+	-signoff sim $(CONFIG) sparam -j $(JOBS) > /dev/null
+	-signoff sim $(CONFIG) pdlift --corner tt > /dev/null
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/plot.py
 
