@@ -10,14 +10,15 @@
 * 1.85 GHz offsets the lag of the x and output poles, so that the PD's IM3
 * lines up with the main path's at both IM3 lines. The two sides' resistors
 * meet at vbpd in antiphase, so vbpd is the network's differential AC
-* ground; its capacitor in lna_bias holds the common mode. The 41 fF shunt
-* trims the gate drive to about 0.8.
+* ground; its capacitor in lna_bias holds the common mode. The shunt is
+* the least MIM: the drawn core's outputs lag more than the schematic's,
+* and full gate drive with a lower lead resistor gave the most lift.
 XCp   gatep  outp   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
 XCn   gaten  outn   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                  $ 0.25 pF coupling
-XCsp  gatep  vss    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5                 $ gate drive trim
-XCsn  gaten  vss    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5                 $ gate drive trim
-XRbp  vbpd   gatep  vss  sky130_fd_pr__res_high_po  w=1  l=0.6               $ lead centred at tt
-XRbn  vbpd   gaten  vss  sky130_fd_pr__res_high_po  w=1  l=0.6               $ lead centred at tt
+XCsp  gatep  vss    sky130_fd_pr__cap_mim_m3_1  w=2    l=2                   $ least trim
+XCsn  gaten  vss    sky130_fd_pr__cap_mim_m3_1  w=2    l=2                   $ least trim
+XRbp  vbpd   gatep  vss  sky130_fd_pr__res_high_po  w=1.3  l=0.6             $ lead for both lines
+XRbn  vbpd   gaten  vss  sky130_fd_pr__res_high_po  w=1.3  l=0.6             $ lead for both lines
 
 * ----------------------------------------------------------------------------
 * Post-distortion devices
