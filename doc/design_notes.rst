@@ -776,3 +776,139 @@ at enable, and its recovery through the divider and the Cx pair took some
 reads -42.1 dBc at ss_hot and -42.4 dBc at ss_cold. The remaining skirt
 comes from the CS and sink gates' bias, whose tails of 10 to 20 ns follow
 the replicas' slow approach to their last millivolts.
+
+10. Post-Distortion on the Drawn Core
+=====================================
+
+10.1 Lag of the Extracted Core
+------------------------------
+
+On the drawn and extracted core both IM3 lines of the PD lag the main path's
+by a further 30 to 35 degrees at tt against the schematic, and the lines sit
+23 degrees apart. Before the bandwidth retune the lift at tt was 1.9 dB
+extracted (angles -22 and -45 degrees at -40 dBm per tone) against 6.4 dB on
+the schematic (+8 and -10 degrees), and IIP3 with PD on read -2.43 dBm at tt,
+-7.42 at ss_cold, -5.40 at ss_hot, -5.20 at ff_cold and +3.64 at ff_hot
+(``signoff sim signoff/lna.toml pdlift`` with the layout key). The lag and the
+split between the lines, more than the drift over the corners, set the
+residual on the drawn core.
+
+10.2 A Gate Network of Flat Phase
+---------------------------------
+
+Most of the PD's angle drift over the corners came from its own gate
+high-pass, whose lead falls as R C rises. A network whose phase stays flat
+over the R and C corners was sought as a plan: the 41 fF gate shunt becomes a
+MIM in series with a res_high_po, whose zero gives a lead that rises with
+R C, and a larger bias resistor, whose high-pass lead falls with it, so that
+the two slopes cancel at 1.85 GHz. The attempts are given in the following
+table (extracted; edited copies of the sign-off's extracted pdlift decks,
+and for attempt 2 the redrawn core, which agreed within 0.01 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IIP3 with PD on (dBm): tt, ss_cold, ss_hot
+     - Result
+   * - 1
+     - 1.0 pF coupling, 0.8 pF shunt through 100 ohm, 450 ohm bias
+     - -3.38, -7.34, -5.38
+     - the coupling loads the outputs, so the main path lags 9 to 12
+       degrees more
+   * - 2
+     - 0.25 pF coupling, 0.22 pF shunt through 400 ohm, 1.8 kohm bias,
+       PD at 9.7 uA
+     - -2.94, -7.61, -5.41
+     - gate phase flat within 0.3 degrees over six cases; the angle's
+       drift from tt shrank from -15.5..+12.5 to -12.5..+6 degrees, but the
+       split widened to 30 degrees
+   * - 3
+     - Centred for the extracted lag, PD at 27 uA
+     - -3.40, -7.88, -5.78
+     - gate drive fell to 0.46; the upper line fell to -68 to -98
+       degrees
+   * - 4
+     - Half centred, PD at 15.7 uA
+     - -3.03, -7.69, -5.55
+     - split 41 degrees at tt
+
+No attempt raised IIP3 over the network it would replace, so it was not
+built. Two causes were found. The split between the lines grows with the PD
+current (23 degrees at 5.3 uA, 30 at 9.7 uA, 41 at 15.7 uA and 79 at 27 uA,
+at tt), so gate drive given up for phase cannot be bought back with current.
+And a lead that rises with R C has to work below its peak, where the gate
+drive is low, and the PD's strength goes as its cube. An earlier trial with a
+resistor across the coupling capacitor had failed for a plain reason: the
+resistor gives each gate a DC path to its output, which sits above vbpd at
+tt, so M5's current followed the outputs' DC level (5.3 to 16.8 uA with
+2 kohm) instead of the PTAT law.
+
+10.3 Values Retuned on the Drawn Core
+-------------------------------------
+
+After the bandwidth retune the PD hardly acted on the extracted core: the
+lift read 1.39 dB at tt and 0.68 to 1.79 dB elsewhere, with the two lines at
+-25 and -52 degrees at tt. Its values (lead resistor, gate trim, PD current,
+M5's fingers) were retuned on edited copies of the extracted pdlift decks,
+which matched the sign-off's own figures within 0.03 dB. The attempts are
+given in the following table (extracted, IIP3 with PD on in dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt (lift)
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - Values tuned on the schematic
+     - -2.73 (1.39 dB)
+     - -8.30
+     - -6.68
+     - -5.07
+     - +2.66
+   * - 1
+     - Lead resistor 2.5 um wide, least gate trim, PD current four times
+     - -1.32 (3.01 dB)
+     - -7.43
+     - -6.32
+     - -5.82
+     - +4.70
+   * - 2
+     - Larger coupling, lower lead resistor
+     - -1.75
+     - -7.40
+     - -6.15
+     - -6.08
+     - not run
+   * - 3
+     - M5 of twelve fingers
+     - -1.86 (2.25 dB)
+     - -7.42
+     - -6.05
+     - -5.80
+     - +3.44
+   * - 4
+     - Lead resistor 1.5 um wide, least trim, PD current 1.6 times
+     - -1.91 (2.37 dB)
+     - -7.73
+     - -6.32
+     - -4.35
+     - +3.26
+
+None reached the specification's -6 dBm at ss_cold or its 6 dB lift at tt.
+Every change that adds lead also widens the split between the lines, from 27
+to 35 to 50 degrees, because the PD path carries the core's delay twice, so
+the residual stays at -5 to -7 dB after the best current, a lift of 2.5 to
+3.5 dB. Above about 10 uA M5 leaves weak inversion and its cubic term stops
+growing. And every PD stronger than before raises the gain with PD on through
+its linear loop: attempt 4 doubled the gain step between modes to 0.30 dB and
+took the flatness from 2.32 to 2.47 dB at ss_hot and from 1.41 to 1.54 dB at
+ss_cold, where the row was met. The values tuned on the schematic were
+therefore kept, and the rows iip3, pd_lift and pd_lift_corners stand pending
+with their figures.
