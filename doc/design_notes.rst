@@ -10,21 +10,24 @@ Wideband LNA: Design Notes
 =======
 
 Two kinds of run are quoted. A sign-off run is ``signoff run signoff/lna.toml``
-or ``signoff sim signoff/lna.toml BENCH`` on the committed blocks, and its
-figures are schematic. A tuning run is an ngspice run of a committed bench on
+or ``signoff sim signoff/lna.toml BENCH`` on the committed blocks. Until
+Section 9 its figures are schematic; from the drawing of the core on, the
+configuration simulates the extracted core, and a schematic figure is marked
+so (``--schematic``). A tuning run is an ngspice run of a committed bench on
 an edited copy of the blocks in a scratch folder, with the models and corner
 files that the sign-off uses. The tuning runs of Sections 2.1 to 2.6 and 3
 used an ideal bias stand-in (100 uA into diode-connected replicas, no enables)
 in place of ``lna_bias``. Tuning decks and their outputs are not committed.
 
 The sign-off runs ngspice with ``set ngbehavior=hsa``, which changes how W
-and nf are read. The tuning runs quoted in Sections 2 to 4 did not record
-their mode, and the project held no ``.spiceinit`` then, so they are taken as
+and nf are read. The tuning runs quoted in Sections 2.1 to 2.9, 3 and 4.1
+did not record their mode, and the project held no ``.spiceinit`` then, so they are taken as
 made without it. Their figures can differ from the sign-off's by up to 3 dB
 in IIP3 at one corner, and they stand only as the record of what was tried.
-Every tuning run from Section 5 on was made with ``benches/.spiceinit`` in
-its run folder or through ``signoff sim``, and every figure that the README
-or a row quotes comes from a sign-off run. Every figure in Sections 2 to 4 is schematic.
+Every other tuning run was made with ``benches/.spiceinit`` in its run
+folder or through ``signoff sim``, and every figure that the README
+or a row quotes comes from a sign-off run. Every figure in Sections 2 to 7 is
+schematic unless it says extracted.
 
 2. Design Failures
 ==================
@@ -303,7 +306,9 @@ schematic without wire loads.
      - tuning run at ff_cold and ss_hot
 
 The common-mode loop scales with Cn, and so does the peaking that the
-flatness row needs, so the row stays pending with the figure of attempt 1.
+flatness row needs. The bandwidth retune of Section 9.2 needed more Cn
+(470 fF), which took the loop to -4.4 dB differential and +9.1 dB common mode
+at ff_cold, so the row stays pending with that figure.
 
 5. Crossings of the Ranges
 ==========================
@@ -440,6 +445,131 @@ line is the circuit's last settling in the window, not a spur. The row
 pd_bias_start read "not measured" at five crossings, because values of 0.02
 to 0.09 mV looked to the sign-off like figures without their unit's prefix;
 the func bench now lists that figure as printed.
+
+5.2 Final Circuit, Extracted
+----------------------------
+
+The same benches ran at the nine crossings on the final circuit, with the
+core drawn and extracted (``make crossings`` before the crossings below were
+moved into ``signoff/lna.toml``). Their figures are given in the following
+table, in the units of Section 5.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least gain
+     - Ripple
+     - NF
+     - S11
+     - K
+     - IIP3 on / off
+     - Lift
+     - Power
+     - Spur
+   * - ss_low_1v62_cold
+     - 10.46
+     - 0.75
+     - 3.49
+     - -12.0
+     - 25.2
+     - -3.07 / -4.81
+     - 1.74
+     - 29.1
+     - -68
+   * - ss_low_1v62_hot
+     - 9.75
+     - 1.34
+     - 5.17
+     - -11.7
+     - 29.1
+     - -2.00 / -3.16
+     - 1.16
+     - 31.7
+     - -67
+   * - ss_low_1v98_cold
+     - 11.48
+     - 0.76
+     - 3.32
+     - -11.6
+     - 21.0
+     - -3.13 / -4.76
+     - 1.64
+     - 42.8
+     - -70
+   * - ss_low_1v98_hot
+     - 11.05
+     - 0.95
+     - 4.89
+     - -11.9
+     - 24.8
+     - -1.91 / -3.33
+     - 1.42
+     - 44.9
+     - -69
+   * - ff_high_1v62_cold
+     - 13.95
+     - 0.94
+     - 2.81
+     - -12.1
+     - 8.4
+     - -7.34 / -8.81
+     - 1.47
+     - 33.1
+     - -44
+   * - ff_high_1v62_hot
+     - 11.11
+     - 1.51
+     - 4.29
+     - -11.2
+     - 11.1
+     - -5.62 / -3.90
+     - -1.72
+     - 35.3
+     - -47
+   * - ff_high_1v98_cold
+     - 15.15
+     - 1.74
+     - 2.89
+     - -10.5
+     - 6.0
+     - -11.28 / -12.58
+     - 1.30
+     - 50.4
+     - -44
+   * - ff_high_1v98_hot
+     - 12.81
+     - 1.10
+     - 4.03
+     - -12.0
+     - 9.1
+     - -3.69 / -2.54
+     - -1.14
+     - 52.3
+     - -48
+   * - ff_low_1v62_hot
+     - 8.95
+     - 0.99
+     - 4.76
+     - -11.9
+     - 16.4
+     - -0.23 / +1.28
+     - -1.51
+     - 37.3
+     - -71
+
+Five crossings miss a locked row that holds at every corner: ss_low_1v62_hot
+(gain 9.75 dB, NF 5.17 dB), ff_low_1v62_hot (gain 8.95 dB and the function
+bench's 9.81 dB), ff_high_1v62_cold (IIP3 -7.34 dBm), ff_high_1v62_hot
+(flatness 1.51 dB) and ff_high_1v98_cold (IIP3 -11.28 dBm, flatness
+1.74 dB). These five are corners of ``signoff/lna.toml``, so every row is
+judged there and the misses stand in the pending list. The other four miss
+no locked row and stay in ``benches/crossings.toml``, run by ``make
+crossings``; every crossing misses the project's own 3 dB lift row. The low
+resistors of the first two lower the gain of both paths, and the bandwidth
+retune of Section 9.2 gave up 1.7 dB of the CG path's gain, which is where
+the gain row is now short. The power exceeds 40 mW at the four 1.98 V
+crossings, where the row is not set.
 
 6. Budgets
 ==========
@@ -676,6 +806,18 @@ about -15 to -35 degrees on the upper line with R and C high and +10 to +25
 degrees with them low, with the two lines about 18 degrees apart. The gate
 high-pass gives less lead as its R C rises, while the x and y poles lag more.
 
+8. Mismatch at the Worst Corner
+===============================
+
+``make mismatch`` runs twenty fixed-seed mismatch samples of the two-tone
+test at the worst corner for IIP3 with PD on, ss_cold, with a seed of its own
+(7), on the extracted core: ``signoff sim signoff/lna.toml twotone --corner
+ss_cold --samples 20 --seed 7``. The nominal reads -7.97 dBm and the samples
+-8.14 to -7.76 dBm (sigma 0.10 dB), so all twenty miss the specification's
+-6 dBm, by the nominal's own margin rather than by mismatch. On the
+schematic the nominal at ss_cold is -5.81 dBm. The locked row runs its
+twenty samples at tt, where the sign-off run gives them in the README.
+
 9. Drawn Core and Extracted Bandwidth
 =====================================
 
@@ -696,7 +838,8 @@ one deep n-well with its body on its source. R1 and R2 are interleaved
 between dummies tied to vss. Each MIM's bottom plate lies on its
 lower-impedance node (x, y, the inputs, the outputs, vss), where its
 capacitance to the substrate does least harm. The core measures
-177.2 um by 149.9 um, 0.0266 mm^2 (``signoff run signoff/lna_core.toml``).
+177.2 um by 155.9 um, and its drawn area is 27,624 um^2, 0.028 mm^2 (``signoff
+run signoff/lna_core.toml``).
 
 9.2 Flatness Lost in Extraction
 -------------------------------
@@ -909,6 +1052,13 @@ the residual stays at -5 to -7 dB after the best current, a lift of 2.5 to
 growing. And every PD stronger than before raises the gain with PD on through
 its linear loop: attempt 4 doubled the gain step between modes to 0.30 dB and
 took the flatness from 2.32 to 2.47 dB at ss_hot and from 1.41 to 1.54 dB at
-ss_cold, where the row was met. The values tuned on the schematic were
-therefore kept, and the rows iip3, pd_lift and pd_lift_corners stand pending
-with their figures.
+ss_cold, where the row was met, so none of these was built. A sweep of the
+lead resistor's width (1 to 2 um), the gate trim (2 to 4.5 um) and the PD
+current (four to seven PTAT copies) on the schematic at tt then gave the
+most lift with the least trim, a lead resistor 1.3 um wide and the PD
+current unchanged: 5.63 dB on the schematic against 4.65 dB, and on the
+extracted core -2.20, -7.97, -6.45, -4.82 and +3.45 dBm at the five corners
+with the flatness at ss_cold at 1.47 dB, still under its limit (``signoff
+sim signoff/lna.toml ac pdlift``). These values were built. The rows iip3,
+pd_lift and pd_lift_corners stand pending with the figures of the sign-off
+run.

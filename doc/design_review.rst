@@ -172,8 +172,10 @@ run that covers it.
    * - S3
      - Twenty mismatch samples at ss_hot reached -6.14 dBm.
      - high
-     - The PTAT law lifts ss_hot; ``make mismatch`` runs twenty samples at
-       the worst corner with a seed of its own (design notes, Section 8).
+     - ``make mismatch`` runs twenty samples at the worst corner with a
+       seed of its own (design notes, Section 8). On the extracted core the
+       worst corner is now ss_cold, where the nominal misses and all twenty
+       samples miss with it (sigma 0.10 dB); the row iip3 stands pending.
      - ``make mismatch``, recorded
    * - S4
      - Flatness had 0.13 dB of margin at ss_hot, resting on neutralisation
@@ -181,15 +183,17 @@ run that covers it.
      - high
      - The core is drawn and every row runs on the extracted core. The
        drawn node capacitances were read before the bandwidth was retuned
-       (design notes, Section 9).
+       (design notes, Section 9.2). Four attempts took ss_hot from 3.91 to
+       2.28 dB; the row stands pending there and at two crossings.
      - row gain_flatness on the extracted core at every corner
    * - S5
      - The neutralisation capacitors close a loop that no bench showed.
      - medium
      - The loop bench breaks it, differential and common mode. The
-       common-mode loop reaches +6.3 dB at ff_cold (negative-feedback
-       phase, no oscillation seen), and the own row stays pending after
-       three attempts (design notes, Section 4.2).
+       common-mode loop reached +6.3 dB at ff_cold (negative-feedback
+       phase, no oscillation seen), and +9.1 dB after the bandwidth retune
+       raised Cn; the own row stays pending after three attempts (design
+       notes, Section 4.2).
      - own row neutral_loop_stability
    * - S6
      - On a fresh clone ``make`` printed 11 rows as not measured and passed,
@@ -222,7 +226,7 @@ run that covers it.
      - every row on the extracted core
 
 3. Review of the Post-Distortion Bias Change
-===========================================
+============================================
 
 The PD bias change (a PTAT law and unit-finger replicas) was reviewed before
 it was built, by working concrete cases at the worst corners on its scratch

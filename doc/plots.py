@@ -4,7 +4,7 @@
 """Writes doc/gain_s11.png and doc/two_tone.png (run by `make plots`).
 
 Reads the records that `signoff sim` leaves for the sparam bench at every
-corner and for the pdlift bench at tt. Every curve is schematic.
+corner and for the pdlift bench at tt. Every curve is of the extracted core.
 """
 
 import os
@@ -60,7 +60,7 @@ def plot_gain_s11(path):
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("frequency (GHz)")
     top.legend(fontsize=7, ncol=5, loc="lower center")
-    top.set_title("Gain and input match, PD on, schematic", fontsize=9)
+    top.set_title("Gain and input match, PD on, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -100,7 +100,7 @@ def plot_two_tone(path):
     axis.grid(True, color="0.8")
     axis.set_xlabel("input power per tone (dBm)")
     axis.set_ylabel("output line (dBV)")
-    axis.set_title("Two-tone test at 1.80 and 1.90 GHz, tt, schematic", fontsize=9)
+    axis.set_title("Two-tone test at 1.80 and 1.90 GHz, tt, extracted core", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
