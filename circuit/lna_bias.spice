@@ -84,9 +84,9 @@ XCcs      vbcs        vss         sky130_fd_pr__cap_mim_m3_1  w=16  l=16        
 * ----------------------------------------------------------------------------
 * CD replica
 * ----------------------------------------------------------------------------
-* Two of M4's twenty 10 um fingers under one 8 um finger of the follower
-* (low Vt, body on source), at seventeen master fingers (283 uA): 3.5 mA
-* in M4. The follower replica's gate is on the level copy, so the
+* Two of M4's twenty-six 10 um fingers under one 8 um finger of the
+* follower (low Vt, body on source), at seventeen master fingers (283 uA):
+* 4.3 mA in M4 at tt. The follower replica's gate is on the level copy, so the
 * replica's drain follows the output level. Above 1.8 V the output rises
 * past vbcd and the follower replica enters triode, which leaves the
 * replica's drain up to 0.15 V under the output.

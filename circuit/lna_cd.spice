@@ -36,7 +36,7 @@ XClev  level   vss     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 * ----------------------------------------------------------------------------
 * gm4 near gm3' sets the y path weight at the output. 26 fingers carry
 * 30 % more current than 20 did, for the follower's output pole. The bias
-* replica copies one finger, so the current follows the count.
+* replica copies two fingers, so the current follows the count.
 XM4p  outp  gate4p  vss  vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
 + ad=37.7  as=40.6  pd=267.54  ps=288.12
 XM4n  outn  gate4n  vss  vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
