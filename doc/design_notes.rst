@@ -310,6 +310,161 @@ flatness row needs. The bandwidth retune of Section 9.2 needed more Cn
 (470 fF), which took the loop to -4.4 dB differential and +9.1 dB common mode
 at ff_cold, so the row stays pending with that figure.
 
+4.3 gain, noise_figure and function at the Low-Resistor Crossings
+-----------------------------------------------------------------
+
+The gain row misses at ff_low_1v62_hot (8.95 dB) and ss_low_1v62_hot
+(9.75 dB), the function row at ff_low_1v62_hot (9.81 dB) and the NF row at
+ss_low_1v62_hot (5.17 dB). Every current comes from the fixed reference, so
+the gain of both paths follows the load resistors, and both crossings have
+low resistors and heat. The attempts changed values in ``lna_cg`` and
+``lna_cs`` and the replica finger counts in ``lna_bias``, on scratch copies
+of the project (extracted, ``signoff sim signoff/lna.toml ac sparam noise
+func`` at the ten corners, with ``make layout`` and ``signoff run
+signoff/lna_core.toml`` passing for each). The attempts are given in the
+following table, with the least gain at ff_low_1v62_hot, the NF at
+ss_low_1v62_hot and the function bench's gain at ff_low_1v62_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Gain (dB)
+     - NF (dB)
+     - Function (dB)
+     - Result
+   * - 0
+     - As built
+     - 8.95
+     - 5.17
+     - 9.81
+     - gain, NF and function miss
+   * - 1
+     - R1 and R2 1.15 times longer (372 and 141 ohm)
+     - 9.59
+     - 5.03
+     - 10.57
+     - flatness fails at ss_cold (1.85 dB) and ss_low_1v62_hot (1.57 dB)
+   * - 2
+     - M1 of 8 fingers with a one-finger CG replica, R1 411 ohm, R2 118 ohm
+     - 9.63
+     - 5.06
+     - 10.43
+     - every met flatness row holds; gain and NF still miss
+   * - 3
+     - Attempt 2 with the CS coupling at 3.6 pF
+     - 9.84
+     - 4.90
+     - 10.61
+     - the CS gate settles late after enable, spur -40.7 dBc at tt
+   * - 4
+     - Attempt 2 with 2.7 pF and 1.66 kohm on the CS gate, R1 423 ohm
+     - 9.81
+     - 4.95
+     - 10.64
+     - spur -40.2 dBc at ss_cold, 0.2 dB inside its row
+   * - 5
+     - Attempt 4 with a CS replica of four M2 fingers under two cascode
+       fingers
+     - 9.81
+     - 4.95
+     - 10.64
+     - NF and function met at every corner; IIP3 at ff_cold falls from
+       -4.82 to -6.34 dBm, the neutralisation loop from +12.2 to +19.2 dB
+
+Attempt 5 meets the NF row (worst 4.95 dB) and the function row (worst
+10.64 dB) at the ten corners, with power 39.47 mW at tt, S11 at most
+-9.09 dB and the spur at most -45.1 dBc, but its larger R1 strengthens the
+PD's feedback at the output, and IIP3 with PD on falls to -3.36 dBm at tt
+and -6.34 dBm at ff_cold, a corner where the iip3 row was met (``signoff sim
+signoff/lna.toml twotone`` on the scratch copy). It was not built: the
+twotone bench was not run at the slow corners or the ff_high crossings, nor
+the mismatch samples, and the PD was not retuned for it. Every change that
+raised the least gain at ff_low_1v62_hot raised the flatness at ss_cold,
+where the high resistors put the x and y poles lowest, and sweeps of R1, R2,
+M1's fingers (4 to 12), the CS coupling and M2's current found no point with
+the gain at 10 dB there and the flatness under 1.5 dB at ss_cold,
+ss_low_1v62_hot and ff_cold. More M2 current gives 0.06 dB for 0.7 mW. The
+spread is the bias law's: gain goes as R while the currents are fixed. A
+master current set by a res_high_po of the R1 type, scaling as 1/R, would
+hold gm R over the resistor corner. It changes the bias law, so it needs a
+review before it is built. The rows gain, noise_figure and function stand
+pending with the built circuit's figures and attempt 5's.
+
+4.4 iip3 at the Fast High-Resistor Crossings
+--------------------------------------------
+
+IIP3 with PD on reads -7.34 dBm at ff_high_1v62_cold and -11.28 dBm at
+ff_high_1v98_cold extracted, and -5.00 and -9.47 dBm on the schematic
+(``signoff sim signoff/lna.toml pdlift --schematic``), where the main path
+alone reads -9.36 and -12.53 dBm. The budget of Section 6.1 puts the IM3 in
+the sink M4. The attempts raised M4's inversion level at the same current
+(extracted, ``signoff sim signoff/lna.toml pdlift sparam ac noise`` at seven
+corners on a scratch copy). They are given in the following table as IIP3
+with PD on in dBm and the least gain at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_high_1v62_cold
+     - ff_high_1v98_cold
+     - Gain, ff_hot (dB)
+   * - 0
+     - As built, M4 26 fingers
+     - -2.20
+     - -7.97
+     - -6.45
+     - -7.34
+     - -11.28
+     - 10.37
+   * - 1
+     - M4 14 fingers at 1.9 times the density, CD replica one finger
+     - +0.29
+     - -5.84
+     - -4.02
+     - -4.62
+     - -7.71
+     - 9.46
+   * - 2
+     - Attempt 1 with R2 1.31 times
+     - -2.08
+     - -7.65
+     - -5.77
+     - -6.65
+     - -9.69
+     - 10.17
+   * - 3
+     - Attempt 1 with R2 1.22 times and Cn 530 fF
+     - -2.52
+     - -8.13
+     - -6.22
+     - -7.10
+     - -10.30
+     - 10.18
+
+Attempt 1's IIP3 came from a weaker y path, not from a more linear sink:
+gm4 fell by a quarter, the gain with it, and the gain row failed at ff_hot.
+A DC sweep of one M4 finger at the sink's operating points shows that 26
+fingers already sit near the bias where its third-order term crosses zero
+(about 30 fingers), and at 14 fingers the distortion per unit of signal
+current is 2 to 6 times larger. Attempt 2 restores the y weight through R2
+and keeps 0.1 to 1.6 dB of the gain in IIP3, with the flatness at
+ff_high_1v98_cold met (1.29 dB) and at ff_high_1v62_hot worse (1.59 dB); it
+was not built, because the three IIP3 misses remain and neither twotone nor
+the mismatch samples were run on it. What limits IIP3 at the high-resistor
+crossings is the gain there (18 dB at 1.8 GHz at ff_high_1v98_cold), set by
+R and by the neutralisation peaking, and the same 1/R reference of Section
+4.3 would remove most of that spread. The PD over-cancels at -30 dBm per
+tone at ff_high_1v62_cold (IM3 slope 3.4) and is too weak at the slow
+corners, so no single PD current mends both. The iip3 row stands pending
+with the built circuit's figures.
+
 5. Crossings of the Ranges
 ==========================
 
