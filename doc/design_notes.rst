@@ -450,7 +450,8 @@ with PD on in dBm and the least gain at ff_hot.
 
 Attempt 1's IIP3 came from a weaker y path, not from a more linear sink:
 gm4 fell by a quarter, the gain with it, and the gain row failed at ff_hot.
-A DC sweep of one M4 finger at the sink's operating points shows that 26
+A DC sweep of one M4 finger at the sink's operating points (a tuning
+run on the kit's device alone, at the corners' models) shows that 26
 fingers already sit near the bias where its third-order term crosses zero
 (about 30 fingers), and at 14 fingers the distortion per unit of signal
 current is 2 to 6 times larger. Attempt 2 restores the y weight through R2
