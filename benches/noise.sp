@@ -1,6 +1,6 @@
-noise.sp    Noise figure at 1.8 GHz, both PD modes
+noise.sp    Noise figure at 1.8 GHz; NF curve, PD on
 * ----------------------------------------------------------------------------
-* noise.sp    Noise figure at 1.8 GHz, both PD modes
+* noise.sp    Noise figure at 1.8 GHz; NF curve, PD on
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -33,7 +33,8 @@ Xsource   emf  plane_p  plane_n  balun_source
 * ----------------------------------------------------------------------------
 * The source resistors are noiseless, so the input-referred EMF noise is the
 * DUT's alone: NF = 10 log10(1 + vn^2 / (4 k T0 100 ohm)). The default
-* solver is kept because KLU breaks .noise.
+* solver is kept because KLU breaks .noise. A one-point .noise leaves one
+* plot, so the PD-off run is noise2.
 .control
 set num_threads=1
 noise v(outp,outn) vemf lin 1 1.8e9 1.8e9
@@ -43,7 +44,7 @@ set nf_on = "$&nf_on"
 
 alter vpd dc=0
 noise v(outp,outn) vemf lin 1 1.8e9 1.8e9
-setplot noise1
+setplot noise2
 let nf_off = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
 
 let nf_on = $nf_on
@@ -54,5 +55,16 @@ end
 echo "nf_db = $&nf_db"
 echo "nf_on_db = $&nf_on"
 echo "nf_off_db = $&nf_off"
+
+* NF curve over the band, PD on, for the datasheet plot. It runs after the
+* figures, so it changes none of them. A swept .noise leaves its integrated
+* noise as the current plot; the spectrum is the plot before it.
+set wr_singlescale
+set wr_vecnames
+alter @vpd[dc] = @vsupply[dc]
+noise v(outp,outn) vemf lin 41 0.5e9 2.5e9
+setplot previous
+let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
+wrdata nf_on.dat nf
 .endc
 .end

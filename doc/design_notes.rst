@@ -174,6 +174,18 @@ contacted at both ends of every finger, which brings M2 to 11 to 15 ohm
 Magic flags a via2 under capm (capm.8), which KLayout's deck passes. The
 bottom plates are now reached through metal3 tabs beside the capm.
 
+2.13 PD-Off Noise Read From the PD-On Run
+-----------------------------------------
+
+The noise bench read its PD-off figure from ``noise1``, the plot of the
+PD-on run, so nf_off_db always equalled nf_on_db and the noise row held the
+PD-on figure alone. A one-point ``.noise`` leaves one plot, so the PD-off run
+is ``noise2``. Read from there, PD off is 0.02 to 0.03 dB under PD on at
+every corner (tt, extracted: 3.781 dB off, 3.807 dB on, ``signoff sim
+signoff/lna.toml noise --corner tt``), so the noise row's figure did not
+change. The model bench's own deck sweeps two frequencies, which leaves two
+plots a run, and reads ``noise3``.
+
 3. Post-Distortion Bias Law
 ===========================
 
@@ -1218,3 +1230,97 @@ with the flatness at ss_cold at 1.47 dB, still under its limit (``signoff
 sim signoff/lna.toml ac pdlift``). These values were built. The rows iip3,
 pd_lift and pd_lift_corners stand pending with the figures of the sign-off
 run.
+
+11. Behavioural Model
+=====================
+
+11.1 Fit of the Odd Terms
+-------------------------
+
+The model bench (``python3 -m measure.model_bench``, the bench ``model`` of
+``signoff/lna.toml``) records the transistors' two-tone test at 1.80 and
+1.90 GHz, PD on at -40, -30, -20 and -10 dBm per tone and PD off at -30, -20
+and -10 dBm, and fits the model's odd terms to the complex IM3 lines. The
+model's IIP3 is then taken from its own two-tone run in Icarus by the
+two-tone bench's arithmetic (the lower of -40 and -30 dBm with PD on), and
+held against the transistors' within the specification's 2 dB. The
+attempts are given in the following table. Attempts 1 and 2 refit the
+records of one run of the bench at the ten corners (``signoff sim
+signoff/lna.toml model`` with the first model, extracted core), attempts 3
+to 5 the records of ``make model-terms`` (extracted core), each with
+``python3 -m measure.model_bench --records``; both runs made the same
+transistor figures at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model and fit
+     - Worst iip3_error_db
+     - Corners over 2 dB
+   * - 1
+     - a3 and a5, in phase and in quadrature; every level at once
+     - 9.27 (ff_hot)
+     - 6
+   * - 2
+     - envelope term m3 added; every level at once
+     - 3.53 (ff_high_1v98_cold)
+     - 4
+   * - 3
+     - envelope term; a3 and m3 from -40 and -30 dBm with a5 = 0, then a5
+       from -20 and -10 dBm with them held
+     - 2.60 (ff_low_1v62_hot)
+     - 1
+   * - 4
+     - as 3, a3 and m3 from -40 dBm alone
+     - 1.64 (ff_high_1v62_cold)
+     - 0
+   * - 5
+     - as 3, a3 and m3 from the one small-signal level at which the
+       transistors' IIP3 is lowest
+     - 0.04 (ff_high_1v98_cold)
+     - 0
+
+Attempt 1 missed for two reasons. With PD on the two IM3 lines differ by 3.5
+to 6 dB (tt: 15.6 dB at -40 dBm on the lower line, 19.1 dB on the upper),
+and a quadrature branch can split them by 20 log10(2.00 / 1.70) = 1.4 dB at
+most, so the fit fell between them, under the larger line that sets the
+figure. And the PD-on IM3 is the residual of a cancellation, which does not
+follow a3 + a5 A^2 over 30 dB: at ff_low_1v62_hot the upper line's referred
+coefficient falls by 6.6 dB from -40 to -30 dBm. The envelope term of
+attempt 2, the slow part of u^2 through a 100 MHz pole, gives the lines
+opposite phases at the tone spacing and closes the split, but a fit over
+every level still let the -20 and -10 dBm lines pull the third order away.
+Fitting all six terms to the two lowest levels alone met 0.35 dB at every
+corner, but a5 then rested on 10 dB of range and reached 1.2e4 V/V^5, which
+makes the model useless for blockers above about -20 dBm, so it was not
+built. Attempts 3 to 5 split the fit: the third order from the small-signal
+levels, a5 from the rest. With the third order from both small-signal levels
+the line that falls with level was met in between (attempt 3); from -40 dBm
+alone the model was 1.64 dB better than the transistors at ff_high_1v62_cold,
+where the -30 dBm record sets their figure (attempt 4). Attempt 5 fits the
+third order exactly at that level, so the model's small-signal IM3 is never
+below the transistors' worst, and a5 (at most 250 V/V^5 in magnitude) only
+shapes the -20 and -10 dBm lines. It was built.
+
+The price is the large-signal lines: the worst IM3 fit error over every
+level is 1.0 to 10.5 dB with PD on and 1.4 to 8.2 dB with PD off, largest at
+-20 and -10 dBm per tone at the fast corners. The blocker records above
+about -20 dBm per tone are therefore estimates, and say so.
+
+11.2 Planted Fault in the PD Replica
+------------------------------------
+
+The planted fault ``tests/faults/pd_replica_ratio.patch`` draws the PD
+replica in ``lna_bias`` as one PD device (four fingers) in place of ten, so
+each PD device carries ten times its current. Run on a patched copy
+(``signoff sim signoff/lna.toml twotone --samples 0``, extracted core), IIP3
+with PD on fell from -2.20 to -4.87 dBm at tt and from -4.82 to -6.28 dBm at
+ff_cold, under the specification's -6 dBm, and was -10.70 dBm at ss_cold and
++0.70 dBm at ff_hot. A replica of twenty fingers or of eighty, a factor of 2
+either way, gave -2.60 and -3.31 dBm at tt and -5.71 and -3.91 dBm at
+ff_cold, which fails nothing that the clean copy passes, so the fault is the
+one-device slip. Because the clean copy misses the iip3 row at four corners,
+the sign-off cannot tell the fault from it, and both fault entries (on iip3,
+and on the model's own IIP3 through the model bench) stand in
+``signoff/pending`` until that row holds.

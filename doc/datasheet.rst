@@ -1,0 +1,404 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Wideband differential LNA with post-distortion, SKY130
+.. ---------------------------------------------------------------------------
+
+=====================================================
+Wideband Differential LNA, 0.5 to 2.5 GHz: Datasheet
+=====================================================
+
+1. Design
+=========
+
+The IP is a fully differential low-noise amplifier for 0.5 to 2.5 GHz on
+SKY130 (sky130A), drawn for a receiver whose mixer is a passive switch pair.
+Each side has a common-gate (CG) input device M1 matched to 50 ohm, a
+cascoded common-source (CS) device M2 that senses the same input node and
+cancels the CG channel's noise, and a common-drain (CD) combiner (follower
+M3 over sink M4) that sums the two paths and drives the mixer. A pair M5 in
+weak inversion senses the outputs and feeds a third-order current back into
+the CG drains with its drains crossed, which post-distorts away part of the
+main path's IM3 (PD). Its current follows a PTAT law set by a res_high_po.
+Mirrors from a 100 uA reference bias every stage through unit-finger
+replicas. There is no trim.
+
+The block diagram is given below, for one side; the other side is its
+mirror image.
+
+::
+
+   board                          |  chip (lna_core)
+   +v/2 -50R- Cblk -+- Lbond -+--|- inp -+- M1p CG -- xp -||- M3p CD -+-- outp -> mixer pair, 0.5 pF
+                    |         |          |   R1               ^       |
+                    Ls       Cpad        |                    |  +- M5p PD <-||- outn (crossed)
+                    |         |          +- M2p CS -- yp -||- M4p sink
+                   gnd       vss             R2 (cascoded)
+   lna_bias: ibias, en, pd_en -> vbcg (M1), vbcs (M2), vbcd (M4), vbpd (M5)
+   lna_decap: damped supply decoupling between vdd and vss
+
+The blocks are given in the following table. Each is one hand-written SPICE
+subcircuit. The four signal-path blocks form the drawn core ``lna_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Content
+   * - ``lna_cg``
+     - ``circuit/lna_cg.spice``
+     - CG pair M1, R1 loads, gate decoupling
+   * - ``lna_cs``
+     - ``circuit/lna_cs.spice``
+     - cascoded CS pair M2, AC-coupled gates, R2 loads
+   * - ``lna_cd``
+     - ``circuit/lna_cd.spice``
+     - followers M3, sinks M4, neutralisation capacitors
+   * - ``lna_pd``
+     - ``circuit/lna_pd.spice``
+     - PD pair M5, phase-lead coupling at its gates
+   * - ``lna_bias``
+     - ``circuit/lna_bias.spice``
+     - reference, replicas, PTAT law of the PD current, enables
+   * - ``lna_decap``
+     - ``circuit/lna_decap.spice``
+     - damped MIM decoupling
+   * - ``lna_core``, ``lna``
+     - ``circuit/lna_core.spice``, ``circuit/lna.spice``
+     - assemblies
+   * - model
+     - ``model/lna_model.sv``
+     - real-number behavioural model (Section 6)
+
+The IP has no clocked logic. ``en`` and ``pd_en`` are static CMOS inputs
+inside ``lna_bias``, so there is no logic testbench and no digital
+(OpenROAD) flow.
+
+2. Pins and Modes
+=================
+
+The pins of ``lna`` are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - RF input, pad side; DC path to ground through the off-chip Ls
+   * - ``outp``, ``outn``
+     - output
+     - RF output, DC-coupled to the mixer switch sources
+   * - ``ibias``
+     - input
+     - 100 uA reference current sunk into the block
+   * - ``en``
+     - input
+     - 1 enables every bias; 0 pulls every bias node to vss
+   * - ``pd_en``
+     - input
+     - 1 enables the PD pair; 0 cuts its bias to vss
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+
+The modes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``en``
+     - ``pd_en``
+     - Mode
+   * - 0
+     - x
+     - off; every bias node at vss, the PD current under 0.1 uA
+   * - 1
+     - 0
+     - amplifier, PD off
+   * - 1
+     - 1
+     - amplifier, PD on (normal operation)
+
+Every figure of Section 4 holds in both amplifier modes unless it names a
+mode. IIP3, function, power and the PD loop are taken with PD on, and gain,
+flatness, S11, K and NF with the worse of the two modes.
+
+3. Operating Conditions
+=======================
+
+The IP is specified from 1.62 to 1.98 V and from -40 to 85 C, with the
+kit's process, resistor and capacitor corners. The sign-off runs the ten
+corners in the following table: the five of the specification and five
+crossings of the ranges at which a row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - ss_low_1v62_hot
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - ff_high_1v62_cold
+     - ff
+     - 1.62
+     - -40
+     - high
+   * - ff_high_1v62_hot
+     - ff
+     - 1.62
+     - 85
+     - high
+   * - ff_high_1v98_cold
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - ff_low_1v62_hot
+     - ff
+     - 1.62
+     - 85
+     - low
+
+Every figure is referred to the balanced 100 ohm port of an ideal balun.
+Outside the drawn core, each side has a 100 pF DC block, an Ls of 25 nH to
+ground (1 ohm DCR, Q of 15 at 2 GHz), a 1 nH input bond wire and a 150 fF
+pad. The supply and ground each come through a 1 nH bond wire. Each output
+drives a mixer switch pair held on (two nfet_01v8 of 20 um by 0.15 um) with
+a 0.5 pF cap_mim_m3_1 load. The reference is an ideal 100 uA source, and
+``en`` and ``pd_en`` are driven through 1 kohm.
+
+5. Noise and Linearity Budget
+=============================
+
+The shares below come from the design notes (Section 6), on the circuit of
+that section's runs (schematic, before the core was drawn, PD on for noise
+and PD off for IM3). They show where the noise figure and the IM3 are made,
+at tt and at the worst corner of each figure. The noise shares are given in
+the following table, as parts of F - 1 at 1.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_low_1v62_hot
+   * - CS devices M2
+     - 0.567
+     - 0.748
+   * - R1
+     - 0.229
+     - 0.363
+   * - CG device M1
+     - 0.103
+     - 0.227
+   * - R2
+     - 0.087
+     - 0.152
+   * - M3 and M4
+     - 0.160
+     - 0.364
+   * - Gate-bias resistors of M2, M3, M4 and M5
+     - 0.059
+     - 0.096
+   * - Board (Ls loss, input bond wires)
+     - 0.030
+     - 0.036
+   * - PD pair, cascodes and mixer switches
+     - 0.023
+     - 0.033
+   * - F - 1 and NF
+     - 1.26, 3.54 dB
+     - 2.02, 4.80 dB
+
+The IM3 shares are given in the following table, as the part of the complex
+IM3 with PD off that each group makes (magnitude at phase in degrees, lower
+IM3 line), at -40 dBm per tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ff_high_1v98_cold
+   * - IIP3, PD off
+     - -5.00 dBm
+     - -12.72 dBm
+   * - Output stage (M3, M4, mixer switches)
+     - 0.97 at -1
+     - 0.99 at 0
+   * - Sink M4 alone
+     - 1.77 at -1
+     - 1.75 at +1
+   * - Follower M3 alone
+     - 0.50 at +144
+     - 0.47 at +164
+   * - Mixer switches alone
+     - 0.67 at -79
+     - 0.35 at -87
+   * - CS path (M2, cascode, R2)
+     - 0.13 at +16
+     - 0.07 at -29
+   * - CG path (M1, R1)
+     - 0.08 at +33
+     - 0.00
+
+The output stage makes nearly all of the IM3, and within it the sink M4 makes
+more than the whole, partly cancelled by M3 and the mixer switches. The PD
+pair's own third-order term reaches 0.86 to 1.23 of the main path's at tt,
+within 11 degrees of antiphase, and 1.2 to 1.5 at the ff_high crossings,
+where it over-cancels. The CS devices make most of the noise, as the
+noise-cancelling topology intends.
+
+6. Behavioural Model
+====================
+
+6.1 Equations
+-------------
+
+``model/lna_model.sv`` is a real-number SystemVerilog model of the LNA for
+the receiver's simulations. Its input ``rf_in`` is the differential EMF of
+the balanced 100 ohm source and its output ``rf_out`` the differential
+voltage on the mixer pair, so a1 is the gain from the source that Section 4
+gives. It runs one sample every STEP_PS (1 ps by default) and computes::
+
+   e = x + n                 n: excess noise, density (F - 1) 4 k T0 Rs
+   u = HP(e)                 first-order high-pass at F_HIGHPASS_HZ
+   s = ENV(u^2)              first-order low-pass at F_ENVELOPE_HZ (100 MHz)
+   v = a1 u + a3i u^3 + a3q D(u^3) + m3i u s + m3q D(u s)
+         + a5i u^5 + a5q D(u^5)
+   y = LP(v)                 second-order low-pass at F_POLE_HZ, Q_POLE
+   rf_out = y when en is 1, else 0
+
+D(w) = (1 / w0) dw/dt with w0 = 2 pi 1.85 GHz turns a term by 90 degrees in
+the band, so a3 = a3i + j a3q, m3 = m3i + j m3q and a5 = a5i + j a5q are
+complex there, as the PD-on residual, a small difference of two phasors,
+requires. The envelope term m3 is third order with memory: its response at
+the tone spacing has opposite phases on the two IM3 lines, which lets the
+model split them as the transistors do (3.5 to 6 dB with PD on). The
+filters are bilinear, and D is a backward difference. ``pd_en`` selects
+the PD-on or PD-off set of a1, a3, m3, a5 and NF; the poles are shared.
+
+Noise is a seeded Gaussian sequence (``$dist_normal`` from SEED, default 1)
+whose variance (F - 1) 4 k T0 Rs / (2 STEP) puts the noise figure NF of the
+selected mode on the source's 100 ohm over the model's Nyquist band.
+NOISE = 0 turns it off for distortion records.
+
+6.2 Fit
+-------
+
+The bench ``model`` of ``signoff/lna.toml`` (``python3 -m
+measure.model_bench``) fits the terms at each of the ten corners from the
+transistors that the sign-off supplies (extracted ``lna_core``, schematic
+``lna_bias`` and ``lna_decap``), in three ngspice runs:
+
+* ``.ac`` from 0.1 to 10 GHz, both modes: a1 puts the model's gain exactly
+  on the transistors' at 1.85 GHz, and the high-pass, pole and Q minimise
+  the dB error from 0.3 to 5 GHz (gain_fit_error_db, at most 0.19 dB from
+  0.5 to 2.5 GHz at every corner).
+* ``.noise`` at 1.80 and 1.85 GHz, both modes: NF is the larger of the two.
+* the two-tone test of the twotone bench (1.80 and 1.90 GHz, raised-cosine
+  ramp, coherent 10 ns window), PD on at -40, -30, -20 and -10 dBm per tone
+  and PD off at -30, -20 and -10 dBm, recording both IM3 lines in amplitude
+  and phase against the source tones.
+
+The odd terms are fitted in two stages. a3 and m3 are fitted, with a5 = 0,
+to both IM3 lines at the one small-signal level (-40 or -30 dBm with PD on,
+-30 dBm with PD off) at which the transistors' IIP3 is lowest, so that the
+model's small-signal IM3 is never below the transistors' worst. a5 is then
+fitted to the levels above it with a3 and m3 held. The design notes
+(Section 11) record the attempts that led to this fit. The bench writes the
+terms as a macro ``LNA_TERMS`` of parameter overrides, runs the model in
+Icarus on the two-tone test, and prints the model's IIP3 against the
+transistors'. ``make model-terms`` copies each corner's terms to
+``model/terms/CORNER.svh``.
+
+6.3 Terms and Agreement
+-----------------------
+
+The terms and the agreement at every corner are the model tables of
+Section 4. The model's IIP3 with PD on agrees with the transistors' within
+MODEL_AGREEMENT dB at every corner (specification: 2 dB). Where the transistors
+miss the specification's -6 dBm, so does the model (row model_iip3_on), so
+the receiver's simulations never see a better LNA than the chip. The model
+follows the large-signal IM3 less closely: over every level of the fit the
+worst IM3 line is off by IM3_ERROR_RANGE with PD on, largest at -20 and
+-10 dBm per tone at the fast corners, so records above about -20 dBm per
+tone are estimates.
+
+6.4 Use
+-------
+
+A testbench includes the corner's terms and instantiates the model with
+them::
+
+   `include "model/terms/tt.svh"
+   lna_model #(`LNA_TERMS) lna (.en(en), .pd_en(pd_en),
+                                .rf_in(emf), .rf_out(vout));
+
+The model drives 0 without ``en``. It has no input match: the source is the
+EMF, and the model's gain already holds the 100 ohm source and the mixer
+load. Noise is on by default; a record that compares distortion alone sets
+NOISE to 0, and one that needs independent noise sets its own SEED. The
+step must stay at 1 ps or below for the two-tone terms (the blocker records
+use 4 ps, checked against 1 ps in Section 7).
+
+7. Blocker Records
+==================
+
+BLOCKER_RECORDS
+
+8. Layout
+=========
+
+The core ``lna_core`` is drawn by ``layout/lna_core.py``, one klayout.db
+script that reads every size from the block netlists and writes
+``build/layout/lna_core.gds`` (``make layout``). The p half is the mirror
+image of the n half about the core's axis. The two devices of each pair are
+interleaved in one row across the axis, in two-finger islands with dummies
+at the row's ends, and each load resistor pair is drawn as interleaved
+halves. Every net of a half runs on one vertical trunk beside the device
+column, and the MIM capacitors form a column outside the trunks. The core measures 177.2 um by 155.9 um, a drawn area of 27,624 um^2
+(0.028 mm^2). The bias and decoupling blocks are not drawn and are
+simulated as schematics.
+
+``signoff run signoff/lna_core.toml`` checks the drawing: zero DRC errors in
+KLayout's and Magic's decks, an LVS match in netgen, the extraction
+(capacitance only), and the extracted core's gain at 1.8 GHz at five corners.
+The drawing is shown below (``doc/layout.png``, generated by
+``layout/plot.py``).
+
+.. image:: layout.png
+   :width: 60%

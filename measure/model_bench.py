@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------------
+# model_bench.py    Model terms from the transistors, and the model's IIP3
+# ----------------------------------------------------------------------------
+"""Model bench (a command bench of the sign-off tool).
+
+Runs in the project's root with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
+and SIGNOFF_NETLIST set.  In SIGNOFF_DIR it simulates the transistors with
+benches/model_ac.sp, model_noise.sp and model_sweep.sp, fits the model's
+terms, writes them as terms.svh, runs the model in Icarus on the two-tone
+test (model/lna_twotone_tb.sv, records in SIGNOFF_DIR/model) and prints
+the figures.  Any failed simulation or fit exits non-zero with nothing on
+stdout.
+
+The terms follow the parameters that the model declares: a model with
+M3I_ON and its kin gets the envelope terms as well.  --records DIR fits
+the transistor records of a finished run again, with no simulation,
+--model PATH takes another model source.
+
+The fit is staged: a3 and m3 from the one level of IIP3_LEVELS at which
+the transistors' IIP3 is lowest, a5 from the levels above it with those
+held, so that the model's small-signal IM3 is never below the transistors'
+worst.  --joint
+fits every term to every level at once, and --fit-lowest N fits them all
+to the N lowest levels of each mode alone; both are kept for the recorded
+attempts of the design notes.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+from . import MeasureError, run_cli
+from . import model_fit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+DECKS          = ("model_ac", "model_noise", "model_sweep")
+MODES          = ("on", "off")
+SWEEP_LEVELS   = {"on": (-40, -30, -20, -10), "off": (-30, -20, -10)}
+IIP3_LEVELS    = {"on": (-40, -30), "off": (-30,)}
+TESTBENCH      = "model/lna_twotone_tb.sv"
+MODEL          = os.path.join(ROOT, "model", "lna_model.sv")
+ENVELOPE_TERMS = {"M3I_ON", "M3Q_ON", "M3I_OFF", "M3Q_OFF", "F_ENVELOPE_HZ"}
+SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# ngspice exits 0 after some failed analyses, so its log is read as well.
+FAILURE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too "
+                     r"small)", re.IGNORECASE)
+
+TERM_FORMAT = "{:<14s}({: .9e})"
+
+
+class StepLog:
+    """Wall and CPU seconds of each step, written to model_bench.log."""
+
+    def __init__(self, folder):
+        self.path = os.path.join(folder, "model_bench.log")
+        self.wall = time.monotonic()
+        self.cpu = self._cpu()
+        with open(self.path, "w") as fh:
+            fh.write(f"{'step':<24s}{'wall_s':>10s}{'cpu_s':>10s}\n")
+
+    @staticmethod
+    def _cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (own.ru_utime + own.ru_stime + children.ru_utime
+                + children.ru_stime)
+
+    def step(self, name):
+        wall, cpu = time.monotonic(), self._cpu()
+        with open(self.path, "a") as fh:
+            fh.write(f"{name:<24s}{wall - self.wall:>10.1f}"
+                     f"{cpu - self.cpu:>10.1f}\n")
+        self.wall, self.cpu = wall, cpu
+
+
+def _environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasureError(f"{name} is not set (run through signoff sim)")
+    return value
+
+
+def model_parameters(path):
+    """Names of the real parameters that a model source declares."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing model source {path}")
+    with open(path) as fh:
+        return set(re.findall(r"parameter\s+real\s+(\w+)", fh.read()))
+
+
+# ----------------------------------------------------------------------------
+# Transistor decks
+# ----------------------------------------------------------------------------
+
+def write_deck(name, folder, header, netlist):
+    """The committed deck with the corner's include lines after its title."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as fh:
+        title, body = fh.read().split("\n", 1)
+    includes = [header, netlist, os.path.join(ROOT, "circuit", "lna.spice"),
+                os.path.join(ROOT, "benches", "board.sp")]
+    lines = [title] + [f".include {path}" for path in includes]
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n" + body)
+    return path
+
+
+def run_ngspice(deck, folder):
+    """One batch run in folder; fail on its exit status or its log."""
+    log = os.path.splitext(deck)[0] + ".log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    with open(log, errors="replace") as fh:
+        failed = [line.strip() for line in fh if FAILURE.match(line)]
+    if status != 0 or failed:
+        reason = failed[0] if failed else f"exit status {status}"
+        raise MeasureError(f"{deck}: ngspice failed ({reason}); see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Terms
+# ----------------------------------------------------------------------------
+
+def model_terms(gain, distortion, nf_db, f_envelope=None):
+    """Parameter overrides of lna_model, in its order."""
+    terms = {}
+    for mode in MODES:
+        suffix = mode.upper()
+        fit = distortion[mode]
+        terms[f"GAIN_{suffix}"] = gain.a1[mode]
+        terms[f"A3I_{suffix}"] = fit.a3.real
+        terms[f"A3Q_{suffix}"] = fit.a3.imag
+        if f_envelope is not None:
+            terms[f"M3I_{suffix}"] = fit.m3.real
+            terms[f"M3Q_{suffix}"] = fit.m3.imag
+        terms[f"A5I_{suffix}"] = fit.a5.real
+        terms[f"A5Q_{suffix}"] = fit.a5.imag
+        terms[f"NF_{suffix}_DB"] = nf_db[mode]
+    terms["F_HIGHPASS_HZ"] = gain.poles.f_highpass
+    terms["F_POLE_HZ"] = gain.poles.f_pole
+    terms["Q_POLE"] = gain.poles.q_pole
+    if f_envelope is not None:
+        terms["F_ENVELOPE_HZ"] = f_envelope
+    return terms
+
+
+def terms_text(terms, corner, core="the extracted core"):
+    """terms.svh: a banner and the macro LNA_TERMS.
+
+    The banner names the file as make model-terms commits it.
+    """
+    rule = "// " + "-" * 76
+    overrides = [f"  .{TERM_FORMAT.format(name, value)}"
+                 for name, value in terms.items()]
+    body = ", \\\n".join(overrides)
+    return "\n".join([
+        rule,
+        f"// {corner}.svh    Behavioural model terms at corner {corner}",
+        rule,
+        "// Generated by python3 -m measure.model_bench, the model bench of",
+        f"// signoff/lna.toml, at corner {corner}, from {core}, and",
+        "// copied here from the run folder's terms.svh by make model-terms.",
+        "// Do not edit.",
+        "",
+        "`define LNA_TERMS \\",
+        body,
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+
+def run_model(folder, levels, model=None):
+    """Two-tone records of the model in folder/model, one vvp run each."""
+    model_dir = os.path.abspath(os.path.join(folder, "model"))
+    os.makedirs(model_dir, exist_ok=True)
+    binary = os.path.join(model_dir, "lna_twotone_tb.vvp")
+    sources = [os.path.join(ROOT, TESTBENCH), os.path.abspath(model or MODEL)]
+    log = os.path.join(model_dir, "icarus.log")
+    with open(log, "w") as out:
+        status = subprocess.run(["iverilog", "-g2012", "-I",
+                                 os.path.abspath(folder), "-o",
+                                 binary] + sources, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise MeasureError(f"iverilog failed (exit status {status}); "
+                               f"see {log}")
+        for mode, mode_levels in levels.items():
+            for level in mode_levels:
+                record = os.path.join(model_dir,
+                                      model_fit.record_name(mode, level))
+                pd = 1 if mode == "on" else 0
+                status = subprocess.run(
+                    ["vvp", "-n", binary, f"+level={level}", f"+pd={pd}",
+                     f"+record={record}"], cwd=model_dir, stdout=out,
+                    stderr=subprocess.STDOUT).returncode
+                if status != 0 or not os.path.isfile(record):
+                    raise MeasureError(f"vvp failed at {mode} {level} dBm "
+                                       f"(exit status {status}); see {log}")
+    return model_dir
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def _parser():
+    p = argparse.ArgumentParser(
+        prog="python3 -m measure.model_bench",
+        description="Model terms from the transistors, and the model's IIP3.")
+    p.add_argument("--dir", default=None,
+                   help="run folder (default: $SIGNOFF_DIR)")
+    p.add_argument("--corner", default=None,
+                   help="corner name (default: $SIGNOFF_CORNER)")
+    p.add_argument("--records", default=None,
+                   help="fit the transistor records of this finished run "
+                        "instead of simulating")
+    p.add_argument("--model", default=MODEL, help="model source")
+    p.add_argument("--joint", action="store_true",
+                   help="fit every term to every level at once")
+    p.add_argument("--fit-lowest", type=int, default=None,
+                   help="fit every term at once to the N lowest levels of "
+                        "each mode")
+    return p
+
+
+def compute(argv=None):
+    args = _parser().parse_args(argv)
+    folder = args.dir or _environment("SIGNOFF_DIR")
+    corner = args.corner or _environment("SIGNOFF_CORNER")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"run folder {folder!r} does not exist")
+    fit_levels = {mode: sorted(levels)[:args.fit_lowest]
+                  for mode, levels in SWEEP_LEVELS.items()}
+    log = StepLog(folder)
+    declared = model_parameters(args.model)
+    envelope = ENVELOPE_TERMS <= declared
+    f_envelope = model_fit.F_ENVELOPE_HZ if envelope else None
+
+    # Transistors
+    if args.records:
+        source = args.records
+        core = f"the records of {source}"
+    else:
+        source = folder
+        header = _environment("SIGNOFF_HEADER")
+        netlist = _environment("SIGNOFF_NETLIST")
+        spiceinit = os.path.join(folder, ".spiceinit")
+        if not os.path.isfile(spiceinit):
+            with open(spiceinit, "w") as fh:
+                fh.write(SPICEINIT)
+        for name in DECKS:
+            run_ngspice(write_deck(name, folder, header, netlist), folder)
+            log.step(name)
+        with open(netlist, errors="replace") as fh:
+            core = "the extracted core" if "lna_core, extracted" in fh.read() \
+                else "the schematic core"
+
+    # Gain and poles
+    gains = {}
+    for mode in MODES:
+        freq, gains[mode] = model_fit.read_gain(
+            os.path.join(source, f"model_ac_{mode}.dat"))
+    gain = model_fit.fit_gain(freq, gains)
+
+    # Noise
+    nf_db = {mode: model_fit.noise_figure_db(
+        os.path.join(source, f"model_noise_{mode}.dat")) for mode in MODES}
+
+    # Third and fifth orders
+    distortion = {}
+    staged = not (args.joint or args.fit_lowest)
+    for mode in MODES:
+        lines = [model_fit.twotone_phasors(
+            os.path.join(source, model_fit.record_name(mode, level)))
+            for level in fit_levels[mode]]
+        third = [model_fit.worst_level(source, mode, IIP3_LEVELS[mode])] \
+            if staged else None
+        distortion[mode] = model_fit.fit_distortion(
+            lines, gain.poles, levels=fit_levels[mode],
+            third_order_levels=third, f_envelope=f_envelope)
+
+    log.step("fits")
+
+    # Transistors' IIP3
+    transistor_iip3 = {mode: model_fit.iip3_dbm(source, mode,
+                                                IIP3_LEVELS[mode])
+                       for mode in MODES}
+
+    # Model
+    terms = model_terms(gain, distortion, nf_db, f_envelope)
+    with open(os.path.join(folder, "terms.svh"), "w") as fh:
+        fh.write(terms_text(terms, corner, core))
+    model_dir = run_model(folder, IIP3_LEVELS, args.model)
+    model_iip3 = {mode: model_fit.iip3_dbm(model_dir, mode, IIP3_LEVELS[mode])
+                  for mode in MODES}
+    log.step("model")
+
+    figures = {
+        "iip3_error_db": abs(model_iip3["on"] - transistor_iip3["on"]),
+        "model_iip3_dbm": model_iip3["on"],
+        "transistor_iip3_dbm": transistor_iip3["on"],
+        "model_iip3_off_dbm": model_iip3["off"],
+        "transistor_iip3_off_dbm": transistor_iip3["off"],
+    }
+    for mode in MODES:
+        figures[f"gain_{mode}_db"] = model_fit.db20(gain.a1[mode])
+    for mode in MODES:
+        fit = distortion[mode]
+        figures[f"a3i_{mode}"] = fit.a3.real
+        figures[f"a3q_{mode}"] = fit.a3.imag
+        figures[f"a5i_{mode}"] = fit.a5.real
+        figures[f"a5q_{mode}"] = fit.a5.imag
+        if envelope:
+            figures[f"m3i_{mode}"] = fit.m3.real
+            figures[f"m3q_{mode}"] = fit.m3.imag
+    for mode in MODES:
+        figures[f"nf_{mode}_db"] = nf_db[mode]
+    figures["f_highpass_ghz"] = gain.poles.f_highpass / 1e9
+    figures["f_pole_ghz"] = gain.poles.f_pole / 1e9
+    figures["q_pole"] = gain.poles.q_pole
+    figures["gain_fit_error_db"] = gain.error_db
+    for mode in MODES:
+        figures[f"im3_fit_error_{mode}_db"] = distortion[mode].error_db
+    return figures
+
+
+def main(argv=None):
+    return run_cli("measure.model_bench", compute, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
