@@ -74,9 +74,11 @@ plots: $(VENV)/ready layout
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/plot.py
 
-# The datasheet's result tables, from the last whole sign-off run
+# The datasheet's result tables, from the last whole sign-off run, and its
+# blocker records, from the last record runs
 tables: $(VENV)/ready
-	$(PYTHON) doc/tables.py --run build/signoff/lna --command "signoff run signoff/lna.toml"
+	$(PYTHON) doc/tables.py --run build/signoff/lna --command "signoff run signoff/lna.toml" \
+	  --records build/records --record-corners $(call list,$(RECORD_CORNERS))
 
 # ----------------------------------------------------------------------------
 # Longer runs, recorded in the design notes
@@ -121,8 +123,9 @@ RECORDS_SET    = $(if $(filter-out build/records,$(RECORDS)),RECORDS=$(RECORDS))
 RECORD_COMMAND = $(strip make blocker-records RECORD_CORNERS='$(RECORD_CORNERS)' TERMS_DIR=$(TERMS_DIR) $(RECORDS_SET))
 
 # Desensitisation: the seed is fixed, so that every run sees the same noise.
-# A 4 ps model step moves the drop by under 2% of itself against 1 ps, and
-# the 4 us window holds the noise in the wanted tone's bin to 0.023 dB rms.
+# A 4 ps model step moves the drop at -10 dBm by at most 0.06 dB against
+# 1 ps, and the 4 us window holds the noise in the wanted tone's bin to
+# 0.023 dB rms.
 DESENSE_STEP_PS   := 4
 DESENSE_WINDOW_NS := 4000
 DESENSE_RECORD_PS := 40
@@ -283,37 +286,38 @@ endif
 # Desensitisation, transistors against the model
 # ----------------------------------------------------------------------------
 
-# The blockers of benches/desense.sp, which must agree with these. The check
-# passes only when the model agrees with the transistors at every blocker.
+# The blockers and levels of benches/desense.sp, which must agree with these.
+# The check passes only when the model agrees with the transistors at every
+# blocker and level.
 CHECK_BLOCKERS_MHZ := 1000 2400
-CHECK_LEVEL        := -10
+CHECK_LEVELS       := -20 -16 -10
 CHECK_RUN          := build/desense
 CHECK_MODEL        := $(RECORDS)/tt/desense
-CHECK_TOKEN        := m$(subst -,,$(CHECK_LEVEL))
+CHECK_TOKENS       := $(foreach level,$(CHECK_LEVELS),m$(subst -,,$(level)))
 
 desense-check: $(VENV)/ready layout
 	@mkdir -p $(RECORDS)
 	@$(MAKE) --no-print-directory CORNER=tt $(CHECK_MODEL)/desense_on_none.dat \
-	  $(foreach mhz,$(CHECK_BLOCKERS_MHZ),$(CHECK_MODEL)/desense_on_$(mhz)mhz_$(CHECK_TOKEN).dat)
+	  $(foreach mhz,$(CHECK_BLOCKERS_MHZ),$(foreach token,$(CHECK_TOKENS),$(CHECK_MODEL)/desense_on_$(mhz)mhz_$(token).dat))
 	@signoff sim benches/records.toml desense --corner tt --out $(CHECK_RUN) > $(CHECK_RUN).log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { cat $(CHECK_RUN).log; exit $$status; }
 	@$(PYTHON) -m measure.desense --dir $(CHECK_MODEL) \
 	  --blockers-hz $(call list,$(addsuffix e6,$(CHECK_BLOCKERS_MHZ))) \
-	  --levels=$(CHECK_LEVEL) --window $(DESENSE_WINDOW_NS)e-9 > $(RECORDS)/desense_check.model
+	  --levels=$(call list,$(CHECK_LEVELS)) --window $(DESENSE_WINDOW_NS)e-9 > $(RECORDS)/desense_check.model
 	@{ echo "Command: $(strip make desense-check TERMS_DIR=$(TERMS_DIR) $(RECORDS_SET))"; \
-	  echo "Wanted tone -70 dBm at 1.80 GHz, PD on, blocker $(CHECK_LEVEL) dBm, tt."; \
+	  echo "Wanted tone -70 dBm at 1.80 GHz, PD on, blockers $(CHECK_LEVELS) dBm, tt."; \
 	  echo "Transistors: extracted core, signoff sim benches/records.toml desense --corner tt."; \
 	  echo "Model: terms $(TERMS_DIR)/tt.svh, noise on, seed $(DESENSE_SEED)."; \
-	  } > $(RECORDS)/desense_check.txt; status=0; \
-	  for mhz in $(CHECK_BLOCKERS_MHZ); do \
-	    figure=desense_on_$${mhz}mhz_$(CHECK_TOKEN)_db; \
+	  } > $(RECORDS)/desense_check.txt; \
+	  for token in $(CHECK_TOKENS); do for mhz in $(CHECK_BLOCKERS_MHZ); do \
+	    figure=desense_on_$${mhz}mhz_$${token}_db; \
 	    transistors=$$(sed -n "s/^$$figure = //p" $(CHECK_RUN)/spec/desense/tt/post.log); \
 	    model=$$(sed -n "s/^$$figure = //p" $(RECORDS)/desense_check.model); \
 	    [ -n "$$transistors" ] && [ -n "$$model" ] || { echo "desense-check: $$figure is missing"; exit 1; }; \
-	    awk -v f=$$mhz -v t=$$transistors -v m=$$model 'BEGIN { d = t - m; if (d < 0) d = -d; \
-	      printf "Blocker at %d MHz: transistors %.3f dB, model %.3f dB, difference %.3f dB: %s within 1 dB\n", \
-	        f, t, m, d, (d <= 1) ? "agree" : "do not agree" }' >> $(RECORDS)/desense_check.txt; \
-	  done; \
+	    awk -v f=$$mhz -v l=$${token#m} -v t=$$transistors -v m=$$model 'BEGIN { d = t - m; if (d < 0) d = -d; \
+	      printf "Blocker -%d dBm at %d MHz: transistors %.3f dB, model %.3f dB, difference %.3f dB: %s within 1 dB\n", \
+	        l, f, t, m, d, (d <= 1) ? "agree" : "do not agree" }' >> $(RECORDS)/desense_check.txt || exit 1; \
+	  done; done; \
 	  cat $(RECORDS)/desense_check.txt; ! grep -q "do not agree" $(RECORDS)/desense_check.txt
 
 FORCE:

@@ -22,8 +22,9 @@ desense.sp    Desensitisation of a weak tone by one blocker
 * Bench
 * ----------------------------------------------------------------------------
 * A wanted tone of -70 dBm at 1.80 GHz, PD on, alone and against a blocker
-* of -10 dBm at 1.00 GHz and then at 2.40 GHz, the two frequencies of the
-* model's blocker records, all available powers from the 100 ohm source.
+* of -20, -16 and -10 dBm at 1.00 GHz and then at 2.40 GHz, the two
+* frequencies of the model's blocker records, all available powers from the
+* 100 ohm source.
 * Both tones rise over 8 ns on a raised cosine, as in the two-tone bench.
 Xlna      inp  inn  outp  outn  ibias  en  pd_en  vdd  vss  lna
 Vsupply   board_vdd  0  {vdd}
@@ -47,6 +48,34 @@ tran 1p 30n
 let vout = v(outp) - v(outn)
 let vemf = v(emf)
 wrdata desense_on_none.dat vout vemf
+destroy all
+let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-20 / 10))
+alter @vblocker[sin] = [ 0 $&amplitude 1.00e9 ]
+tran 1p 30n
+let vout = v(outp) - v(outn)
+let vemf = v(emf)
+wrdata desense_on_1000mhz_m20.dat vout vemf
+destroy all
+let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-20 / 10))
+alter @vblocker[sin] = [ 0 $&amplitude 2.40e9 ]
+tran 1p 30n
+let vout = v(outp) - v(outn)
+let vemf = v(emf)
+wrdata desense_on_2400mhz_m20.dat vout vemf
+destroy all
+let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-16 / 10))
+alter @vblocker[sin] = [ 0 $&amplitude 1.00e9 ]
+tran 1p 30n
+let vout = v(outp) - v(outn)
+let vemf = v(emf)
+wrdata desense_on_1000mhz_m16.dat vout vemf
+destroy all
+let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-16 / 10))
+alter @vblocker[sin] = [ 0 $&amplitude 2.40e9 ]
+tran 1p 30n
+let vout = v(outp) - v(outn)
+let vemf = v(emf)
+wrdata desense_on_2400mhz_m16.dat vout vemf
 destroy all
 let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-10 / 10))
 alter @vblocker[sin] = [ 0 $&amplitude 1.00e9 ]

@@ -200,6 +200,54 @@ drives a mixer switch pair held on (two nfet_01v8 of 20 um by 0.15 um) with
 a 0.5 pF cap_mim_m3_1 load. The reference is an ideal 100 uA source, and
 ``en`` and ``pd_en`` are driven through 1 kohm.
 
+4. Results
+==========
+
+4.1 Summary
+-----------
+
+The figures below come from one whole sign-off run, ``signoff run
+signoff/lna.toml`` (RUN_NOTE). The core ``lna_core`` is drawn and extracted
+(capacitance only), and ``lna_bias`` and ``lna_decap`` are schematics, so
+every figure of this section is extracted unless it says otherwise. The
+specification sets IIP3 and the PD lift on the schematic; their schematic
+figures, from ``signoff sim signoff/lna.toml pdlift --schematic`` at the
+five corners of the specification, are in the design notes (Section 4.4)
+and in Section 9. The tables of this section are written by
+``doc/tables.py`` (``make tables``) from that run's folder, and judge
+nothing themselves.
+
+.. include:: results.rst
+
+4.2 Curves
+----------
+
+The plots below, PD on unless they say otherwise, are written by
+``doc/plots.py`` (``make plots``) from ``signoff sim signoff/lna.toml
+sparam noise pdlift --corner CORNERS --samples 0 --out build/plots`` at the
+ten corners, extracted core. The gain from the source EMF and S11 over
+frequency are shown first.
+
+.. image:: gain_s11.png
+   :width: 80%
+
+The noise figure over frequency with PD on is shown next.
+
+.. image:: nf.png
+   :width: 80%
+
+IIP3 with PD on and off at each corner, from the two-tone test at 1.80 and
+1.90 GHz, is shown next.
+
+.. image:: iip3.png
+   :width: 80%
+
+The output spectrum of the two-tone test at tt, PD on and off, is shown
+last.
+
+.. image:: two_tone.png
+   :width: 80%
+
 5. Noise and Linearity Budget
 =============================
 
@@ -297,8 +345,12 @@ gives. It runs one sample every STEP_PS (1 ps by default) and computes::
    e = x + n                 n: excess noise, density (F - 1) 4 k T0 Rs
    u = HP(e)                 first-order high-pass at F_HIGHPASS_HZ
    s = ENV(u^2)              first-order low-pass at F_ENVELOPE_HZ (100 MHz)
+   b = LP(u)                 the output low-pass, on u
+   r = ENV(ENV(D(b)^2 - b^2))
+   q = ENV(ENV((b + D(D(b)))^2))
    v = a1 u + a3i u^3 + a3q D(u^3) + m3i u s + m3q D(u s)
          + a5i u^5 + a5q D(u^5)
+         + b3i u r + b3q D(u r) + c3i u q + c3q D(u q)
    y = LP(v)                 second-order low-pass at F_POLE_HZ, Q_POLE
    rf_out = y when en is 1, else 0
 
@@ -307,9 +359,22 @@ the band, so a3 = a3i + j a3q, m3 = m3i + j m3q and a5 = a5i + j a5q are
 complex there, as the PD-on residual, a small difference of two phasors,
 requires. The envelope term m3 is third order with memory: its response at
 the tone spacing has opposite phases on the two IM3 lines, which lets the
-model split them as the transistors do (3.5 to 6 dB with PD on). The
-filters are bilinear, and D is a backward difference. ``pd_en`` selects
-the PD-on or PD-off set of a1, a3, m3, a5 and NF; the poles are shared.
+model split them as the transistors do (3.5 to 6 dB with PD on).
+
+The blocker terms b3 = b3i + j b3q and c3 = c3i + j c3q are the first and
+second terms of the cross-modulation in the blocker's frequency f about f0 =
+1.85 GHz. r weighs the power of a tone by x = (f / f0)^2 - 1 and q by x^2,
+both times |LP(f)|^2; x is -0.71 at 1.0 GHz, +0.68 at 2.4 GHz and within
+0.06 of zero for the two tones at 1.80 and 1.90 GHz, so the blocker terms
+set how a blocker at 1.0 or 2.4 GHz pulls the wanted tone's gain and leave
+the two-tone fit, where x is nearly zero, to the other terms. They are taken
+from b, which the output poles band-limit, since D would lift the model's
+white noise near the Nyquist frequency by (f / f0)^2 and more, and their
+envelopes are filtered twice, since D(b)^2 - b^2 also holds a line at twice
+the tone's frequency, which one 100 MHz pole would pass into the IM3 lines.
+The filters are bilinear, and D is a backward difference. ``pd_en`` selects
+the PD-on or PD-off set of a1, a3, m3, a5, b3, c3 and NF; the poles are
+shared.
 
 Noise is a seeded Gaussian sequence (``$dist_normal`` from SEED, default 1)
 whose variance (F - 1) 4 k T0 Rs / (2 STEP) puts the noise figure NF of the
@@ -322,7 +387,7 @@ NOISE = 0 turns it off for distortion records.
 The bench ``model`` of ``signoff/lna.toml`` (``python3 -m
 measure.model_bench``) fits the terms at each of the ten corners from the
 transistors that the sign-off supplies (extracted ``lna_core``, schematic
-``lna_bias`` and ``lna_decap``), in three ngspice runs:
+``lna_bias`` and ``lna_decap``), in four ngspice runs:
 
 * ``.ac`` from 0.1 to 10 GHz, both modes: a1 puts the model's gain exactly
   on the transistors' at 1.85 GHz, and the high-pass, pole and Q minimise
@@ -333,13 +398,22 @@ transistors that the sign-off supplies (extracted ``lna_core``, schematic
   ramp, coherent 10 ns window), PD on at -40, -30, -20 and -10 dBm per tone
   and PD off at -30, -20 and -10 dBm, recording both IM3 lines in amplitude
   and phase against the source tones.
+* the desense test of Section 7, both modes: a -70 dBm wanted tone at
+  1.80 GHz alone and against a -10 dBm blocker at 1.0 and then 2.4 GHz,
+  recording the wanted tone's gain in amplitude and phase.
 
 The odd terms are fitted in two stages. a3 and m3 are fitted, with a5 = 0,
 to both IM3 lines at the one small-signal level (-40 or -30 dBm with PD on,
 -30 dBm with PD off) at which the transistors' IIP3 is lowest, so that the
 model's small-signal IM3 is never below the transistors' worst. a5 is then
-fitted to the levels above it with a3 and m3 held. The design notes
-(Section 11) record the attempts that led to this fit. The bench writes the
+fitted to the levels above it with a3 and m3 held. The design notes (Section
+11) record the attempts that led to this fit. The blocker terms come last:
+the model, with every other term fitted, runs the desense test in Icarus
+(noise off, 1 ps) with the blocker terms at 0 and then with each of b3i,
+b3q, c3i and c3q at 1. The wanted tone's output is linear in them, so the
+four terms follow from the wanted tone's complex gain under the two
+blockers, against its gain alone, in one linear solve, and the model's drop
+at -10 dBm equals the transistors' at both blockers. The bench writes the
 terms as a macro ``LNA_TERMS`` of parameter overrides, runs the model in
 Icarus on the two-tone test, and prints the model's IIP3 against the
 transistors'. ``make model-terms`` copies each corner's terms to
@@ -350,13 +424,19 @@ transistors'. ``make model-terms`` copies each corner's terms to
 
 The terms and the agreement at every corner are the model tables of
 Section 4. The model's IIP3 with PD on agrees with the transistors' within
-MODEL_AGREEMENT dB at every corner (specification: 2 dB). Where the transistors
-miss the specification's -6 dBm, so does the model (row model_iip3_on), so
-the receiver's simulations never see a better LNA than the chip. The model
-follows the large-signal IM3 less closely: over every level of the fit the
-worst IM3 line is off by IM3_ERROR_RANGE with PD on, largest at -20 and
--10 dBm per tone at the fast corners, so records above about -20 dBm per
-tone are estimates.
+0.04 dB at every corner (specification: 2 dB; worst at ff_high_1v98_cold).
+Where the transistors miss the specification's -6 dBm, so does the model
+(row model_iip3_on), so the receiver's simulations never see a better LNA
+than the chip. The model follows the large-signal IM3 less closely: over
+every level of the fit the worst IM3 line is off by 1.0 to 10.5 dB with PD
+on and 1.4 to 8.2 dB with PD off, largest at -20 and -10 dBm per tone at
+the fast corners, so records above about -20 dBm per tone are estimates.
+The blocker terms put the model's drop under a -10 dBm blocker on the
+transistors' at both blockers, both modes and every corner; at other
+levels the drop rests on a5 and the blocker terms together, and at tt it
+agrees with the transistors' within the figures of Section 7.2.
+These figures come from ``make model-terms`` (the model bench at the ten
+corners, extracted core), which made the committed terms.
 
 6.4 Use
 -------
@@ -378,7 +458,52 @@ use 4 ps, checked against 1 ps in Section 7).
 7. Blocker Records
 ==================
 
-BLOCKER_RECORDS
+7.1 Records on the Model
+------------------------
+
+The long records run on the behavioural model alone, in Icarus, with the
+terms of tt and of ff_high_1v98_cold, the corner of the lowest IIP3, from
+``model/terms``. ``make blocker-records`` makes them (12 minutes 26 seconds
+of wall time with RECORD_JOBS=4) and writes one table for each record and
+corner, which says the command, the terms and how the record was made. The
+records are the following.
+
+* Desensitisation: a -70 dBm wanted tone at 1.80 GHz against one blocker at
+  1.0 or 2.4 GHz, from -40 to -10 dBm in 2 dB steps, PD on and off, noise
+  on (seed 1). The model runs at a 4 ps step, which moves the drop at
+  -10 dBm by at most 0.06 dB against a 1 ps step (3.39 against 3.35 dB at
+  1.0 GHz, 0.52 against 0.46 dB at 2.4 GHz; the desense testbench at both
+  steps with the tt terms, noise off), and the 4 us window holds the noise
+  in the wanted tone's bin to 0.023 dB rms.
+* Two-tone IM3: tones at 1.80 and 1.90 GHz from -50 to -10 dBm per tone in
+  2 dB steps, PD on and off, noise off, 1 ps step.
+* Spectrum: 1000 QPSK symbols at 20 Msymbol/s, root-raised-cosine with a
+  roll-off of 0.35, on a 1.85 GHz carrier at -30 and -15 dBm, PD on, noise
+  off, 4 ps step, with the power in the adjacent channels at 30 MHz either
+  side.
+
+Records above about -20 dBm per tone rest on a5, which the model fits less
+closely than the third order (Section 6.3), and are estimates. The tables,
+as the targets wrote them, are given below; they are copied into
+``doc/records.rst`` by ``doc/tables.py``.
+
+.. include:: records.rst
+
+7.2 Check Against the Transistors
+---------------------------------
+
+``make desense-check`` runs the desensitisation test once on the transistors
+at tt, PD on (``signoff sim benches/records.toml desense``, extracted core),
+with the blocker at -20, -16 and -10 dBm at 1.0 and 2.4 GHz, and holds the
+model's record at tt against it within 1 dB. The model's blocker terms are
+fitted at -10 dBm (Section 6.2), so at that level the check repeats the fit,
+and the levels of -20 and -16 dBm are the independent check. Its table is
+the last of Section 7.1. The model agrees with the transistors within 1 dB
+at every level and both blockers: within 0.60 dB at -16 dBm (0.80 dB
+against 0.20 dB at 1.0 GHz), 0.20 dB at -20 dBm and 0.10 dB at -10 dBm.
+Before the blocker terms, the model missed at -10 dBm by 1.57 and 1.41 dB
+(design notes, Section 11.3). The check takes 3 minutes 20 seconds, most
+of it the transistor run.
 
 8. Layout
 =========
@@ -390,9 +515,10 @@ image of the n half about the core's axis. The two devices of each pair are
 interleaved in one row across the axis, in two-finger islands with dummies
 at the row's ends, and each load resistor pair is drawn as interleaved
 halves. Every net of a half runs on one vertical trunk beside the device
-column, and the MIM capacitors form a column outside the trunks. The core measures 177.2 um by 155.9 um, a drawn area of 27,624 um^2
-(0.028 mm^2). The bias and decoupling blocks are not drawn and are
-simulated as schematics.
+column, and the MIM capacitors form a column outside the trunks. The core
+measures 177.2 um by 155.9 um, a drawn area of 27,624 um^2 (0.028 mm^2).
+The bias and decoupling blocks are not drawn and are simulated as
+schematics.
 
 ``signoff run signoff/lna_core.toml`` checks the drawing: zero DRC errors in
 KLayout's and Magic's decks, an LVS match in netgen, the extraction
@@ -402,3 +528,122 @@ The drawing is shown below (``doc/layout.png``, generated by
 
 .. image:: layout.png
    :width: 60%
+
+9. Pending Rows
+===============
+
+The rows below are not met, and stand in ``signoff/pending`` with their
+figures and causes; the design notes record the attempts at each. Figures
+are extracted from the whole sign-off run of Section 4 unless they say
+schematic. The rows of the specification are given first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 30 38
+
+   * - Row
+     - Limit
+     - Figure
+     - Cause
+   * - gain
+     - at least 10 dB
+     - 8.95 dB at the crossing ff_low_1v62_hot, 9.75 dB at
+       ss_low_1v62_hot; 10 dB or more at the ten corners
+     - low resistors and heat lower the gain of the resistor-loaded stages
+   * - gain_flatness
+     - at most 1.5 dB
+     - 2.38 dB at ss_hot, 1.74 dB at ff_high_1v98_cold, 1.51 dB at
+       ff_high_1v62_hot
+     - the drawn wiring on the internal nodes and outputs lowers the poles
+   * - noise_figure
+     - at most 5 dB
+     - 5.17 dB at the crossing ss_low_1v62_hot
+     - as gain: the CS gain falls with the resistors
+   * - function
+     - at least 10 dB
+     - 9.81 dB at the crossing ff_low_1v62_hot
+     - the gain row at the same crossing
+   * - iip3
+     - at least -6 dBm
+     - -7.97 dBm at ss_cold, -6.45 at ss_hot, -7.34 at ff_high_1v62_cold,
+       -11.28 at ff_high_1v98_cold (schematic -9.47 there; the five
+       corners of the specification hold on the schematic, worst -5.81)
+     - the spread of the main path's gain over the resistor corner limits
+       the PD's cancellation; three recorded attempts at the sink, none
+       meeting every corner
+   * - pd_lift
+     - at least 6 dB
+     - 2.22 dB at tt, schematic 5.63 dB
+     - the two IM3 lines are split by about 25 degrees, which limits the
+       residual of the cancellation
+   * - model_iip3_on
+     - at least -6 dBm
+     - -7.97 dBm at ss_cold, -6.44 at ss_hot, -7.33 at
+       ff_high_1v62_cold, -11.31 at ff_high_1v98_cold, each within 0.04 dB
+       of the transistors
+     - the model follows the transistors, which miss iip3 at the same
+       corners
+   * - pd_lift_corners (own goal)
+     - at least 3 dB
+     - 1.08 to 2.22 dB at the five corners, under 1.8 dB at every crossing
+     - as pd_lift
+   * - neutral_loop_stability (own check)
+     - at most -6 dB
+     - +12.2 dB in common mode at the crossing ff_high_1v98_cold, +9.1 dB
+       at ff_cold (differential -4.4 dB), schematic blocks
+     - in common mode the neutralisation capacitors act as Miller
+       capacitors across the sinks, and smaller ones break the flatness
+       row
+
+The planted faults that the sign-off cannot yet catch, and the project's
+other open items, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - fault pd_replica_ratio
+     - the clean copy misses iip3 at four corners, so the fault cannot be
+       told from it; at tt the wrong replica takes IIP3 with PD on from
+       -2.20 to -4.87 dBm
+   * - fault pd_replica_ratio_model
+     - the clean copy misses model_iip3_on at the same four corners
+   * - poles
+     - the internal and output poles sit under the plan's 8 GHz at tt;
+       flatness rests on neutralisation peaking
+   * - noise_figure_stretch
+     - 3.81 dB at tt against the stretch goal of 3.5 dB; it gates nothing
+
+10. What Was Run and What Was Not
+=================================
+
+The runs behind this datasheet, and what they leave out, are the
+following.
+
+* The whole sign-off, ``signoff run signoff/lna.toml`` (RUN_TIME on 8
+  cores, SIGNOFF OPEN), runs every row at the ten corners, the twenty
+  mismatch samples of the two-tone test at tt, and the three planted
+  faults. It gives Section 4. The mismatch samples at the worst corner,
+  ss_cold, are run by ``make mismatch`` and are in the design notes
+  (Section 8), not in the sign-off.
+* ``signoff run signoff/lna_core.toml`` checks the drawing (Section 8).
+* ``make model-terms`` runs the model bench at the ten corners and gives
+  the committed terms (Section 6).
+* ``make blocker-records`` and ``make desense-check`` give Section 7. The
+  records run on the model alone; only the desensitisation at tt, PD on,
+  is held against the transistors, at three blocker levels.
+
+What was not run or not met is the following.
+
+* The planted PD-replica fault cannot be told from the clean circuit while
+  the iip3 row misses at four corners, so neither of its two entries is
+  caught (Section 9).
+* The rows of Section 9 miss; each stands in ``signoff/pending`` with its
+  figure.
+* The bias and decoupling blocks are not drawn, and every run takes them as
+  schematics; the loop rows are taken on block schematics.
+* The extraction holds capacitance only, with no resistance of the wiring.
+* The IP holds no clocked logic, so there is no logic bench and no digital
+  flow.

@@ -1324,3 +1324,119 @@ one-device slip. Because the clean copy misses the iip3 row at four corners,
 the sign-off cannot tell the fault from it, and both fault entries (on iip3,
 and on the model's own IIP3 through the model bench) stand in
 ``signoff/pending`` until that row holds.
+
+11.3 Desensitisation Against the Transistors
+--------------------------------------------
+
+``make desense-check`` holds the model's desensitisation of a -70 dBm
+wanted tone at 1.80 GHz, PD on, at tt, against one transistor run of the
+same test (``signoff sim benches/records.toml desense``, extracted core),
+within 1 dB. With the terms of the two-tone fit alone (Section 11.1) the
+check missed at -10 dBm, as the following table gives. The model's figures
+are from its record at tt (noise on, 4 ps step); the transistors' from the
+run of the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocker
+     - Transistors, 1.0 GHz
+     - Model, 1.0 GHz
+     - Transistors, 2.4 GHz
+     - Model, 2.4 GHz
+   * - -20 dBm
+     - 0.116 dB
+     - 0.164 dB
+     - 0.003 dB
+     - 0.168 dB
+   * - -16 dBm
+     - 0.203 dB
+     - 0.416 dB
+     - -0.083 dB
+     - 0.427 dB
+   * - -10 dBm
+     - 3.346 dB
+     - 1.781 dB
+     - 0.457 dB
+     - 1.863 dB
+
+The transistors lose seven times as much gain under a blocker at 1.0 GHz as
+under one at 2.4 GHz, and the model, whose terms come from two tones near
+1.85 GHz, loses the same under both. The cross-modulation of the circuit
+depends on the blocker's frequency, through the PD's phase and the bias
+networks, which the two-tone test cannot see. The drop at -20 dBm is about
+0.1 dB, inside the model's other errors, so terms for it are fitted where
+the blocker matters, at -10 dBm, and the levels of -20 and -16 dBm stay an
+independent check. The attempts are given in the following table. Attempt 1
+is from ``signoff sim signoff/lna.toml model --corner tt``; attempts 2 and 3
+refit its records, and the records of ``make model-terms`` at the other
+corners, with ``python3 -m measure.model_bench --records``; attempt 4 is
+from ``make model-terms`` and ``make desense-check``. All are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Term
+     - Result
+   * - 1
+     - real b3 on u ENV(D(u)^2 - u^2), one 100 MHz pole, fitted to the drop
+       in dB at both blockers
+     - tt: PD-on drop 3.39 and 0.52 dB against 3.35 and 0.46 dB, but the
+       model's IIP3 rose from -2.19 to -2.07 dBm, above the transistors'
+       -2.20 dBm
+   * - 2
+     - as 1, the envelope filtered twice
+     - tt: IIP3 -2.19 dBm again, PD-on drop within 0.013 dB; PD off 5.03
+       and 2.99 dB against 3.43 and 0.98 dB; at ff_high_1v98_cold PD on
+       -0.41 and 0.17 dB against 6.23 and 2.24 dB
+   * - 3
+     - a second real term c3 on u ENV(ENV((u + D(D(u)))^2)), both fitted
+       to the drop in dB
+     - tt exact in both modes; worst error 12.2 dB (ss_cold, PD off) and
+       6.6 dB (ff_high_1v98_cold, PD on)
+   * - 4
+     - b3 and c3 complex, each with a quadrature branch, solved from the
+       wanted tone's complex gain
+     - exact at -10 dBm at every corner, worst iip3_error_db 0.035 dB;
+       ``make desense-check`` within 0.60 dB at -20 and -16 dBm and
+       0.10 dB at -10 dBm
+
+Attempt 1 failed because D(u)^2 - u^2 holds a line at twice the tone's
+frequency about as large as the tone's power, and one 100 MHz pole passes
+2.8% of it at 3.6 GHz, where it mixes with the two tones into the IM3
+lines. Filtering the envelope twice leaves 0.08% (attempt 2). A term
+weighted by x = (f / f0)^2 - 1 moves the drops at the two blockers in
+opposite directions, so it cannot lower both, and the PD-off drops at tt
+and most drops at the fast and slow corners were too large on both sides.
+The second term, weighted by x^2, moves both the same way (attempt 3), but
+at the corners of large a5 the model's own wanted tone under a -10 dBm
+blocker is turned by up to 97 degrees (ff_high_1v98_cold, PD on: 1.06 at
+-97 degrees against the transistors' 0.49 at -48 degrees), which in-phase
+terms cannot turn back. With a quadrature branch on each (attempt 4) the
+four terms follow from the two complex gains in one linear solve, and the
+model meets the transistors at -10 dBm at every corner. It was built.
+
+Its first records failed with noise on. ``make desense-check`` gave model
+drops of -0.50 and -0.94 dB at -10 dBm against the transistors' 3.35 and
+0.46 dB, and the desense testbench at 4 ps with noise on gave the wanted
+tone alone 25.36 dB of gain against 12.84 dB without noise. The model's
+noise is white up to its Nyquist frequency, and D weighs it there by
+(f / f0)^2, so q, with x^2, held more noise power than a -10 dBm blocker's.
+The fix takes the envelopes from the input through the output low-pass,
+whose bilinear form has its zero at the Nyquist frequency; the same test
+then gave 12.98 dB with noise and 12.84 dB without, and a drop of 3.41 dB
+against 3.38 dB (100 ns window, so the noise in the wanted tone's bin is
+about 0.2 dB). The terms of the table above are those of the fixed model.
+
+11.4 Run Time of the Model Bench
+--------------------------------
+
+The blocker terms add a fourth ngspice run to the model bench, six
+transients of 30 ns, which took the bench at tt from 3.4 to 7.0 minutes
+(``signoff sim signoff/lna.toml model --corner tt``). Running that deck
+beside the two-tone sweep, one thread each, was tried to shorten the bench:
+``make model-terms`` (ten corners, eight at once) then took 16 minutes 55
+seconds of wall time and 114 CPU minutes, against 10 minutes 54 seconds and
+70 CPU minutes with the decks in turn, because up to sixteen runs then
+shared the eight cores and each ran slower. The decks run in turn.

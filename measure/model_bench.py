@@ -5,21 +5,26 @@
 
 Runs in the project's root with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST set.  In SIGNOFF_DIR it simulates the transistors with
-benches/model_ac.sp, model_noise.sp and model_sweep.sp, fits the model's
-terms, writes them as terms.svh, runs the model in Icarus on the two-tone
-test (model/lna_twotone_tb.sv, records in SIGNOFF_DIR/model) and prints
-the figures.  Any failed simulation or fit exits non-zero with nothing on
+benches/model_ac.sp, model_noise.sp, model_sweep.sp and model_desense.sp,
+fits the model's terms, writes them as terms.svh, runs the model in Icarus
+on the two-tone test (model/lna_twotone_tb.sv, records in
+SIGNOFF_DIR/model) and prints the figures.  Any failed simulation or fit exits non-zero with nothing on
 stdout.
 
 The terms follow the parameters that the model declares: a model with
-M3I_ON and its kin gets the envelope terms as well.  --records DIR fits
+M3I_ON and its kin gets the envelope terms as well, and one with B3I_ON,
+C3I_ON and their kin the blocker terms.  --records DIR fits
 the transistor records of a finished run again, with no simulation,
 --model PATH takes another model source.
 
 The fit is staged: a3 and m3 from the one level of IIP3_LEVELS at which
 the transistors' IIP3 is lowest, a5 from the levels above it with those
 held, so that the model's small-signal IM3 is never below the transistors'
-worst.  --joint
+worst.  b3 and c3 come last, from the wanted tone's gain under a -10 dBm
+blocker at 1.0 and 2.4 GHz, with the model run with the blocker terms at 0
+and with each of them at 1 in turn (model/lna_desense_tb.sv, noise off,
+records in SIGNOFF_DIR/model/blocker_zero, blocker_B3I and so on).
+--joint
 fits every term to every level at once, and --fit-lowest N fits them all
 to the N lowest levels of each mode alone; both are kept for the recorded
 attempts of the design notes.
@@ -41,13 +46,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-DECKS          = ("model_ac", "model_noise", "model_sweep")
+DECKS          = ("model_ac", "model_noise", "model_sweep", "model_desense")
 MODES          = ("on", "off")
 SWEEP_LEVELS   = {"on": (-40, -30, -20, -10), "off": (-30, -20, -10)}
 IIP3_LEVELS    = {"on": (-40, -30), "off": (-30,)}
 TESTBENCH      = "model/lna_twotone_tb.sv"
+DESENSE_BENCH  = "model/lna_desense_tb.sv"
 MODEL          = os.path.join(ROOT, "model", "lna_model.sv")
 ENVELOPE_TERMS = {"M3I_ON", "M3Q_ON", "M3I_OFF", "M3Q_OFF", "F_ENVELOPE_HZ"}
+BLOCKER_TERMS  = ("B3I", "B3Q", "C3I", "C3Q")
 SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # ngspice exits 0 after some failed analyses, so its log is read as well.
@@ -131,7 +138,7 @@ def run_ngspice(deck, folder):
 # Terms
 # ----------------------------------------------------------------------------
 
-def model_terms(gain, distortion, nf_db, f_envelope=None):
+def model_terms(gain, distortion, nf_db, f_envelope=None, blocker=None):
     """Parameter overrides of lna_model, in its order."""
     terms = {}
     for mode in MODES:
@@ -145,6 +152,10 @@ def model_terms(gain, distortion, nf_db, f_envelope=None):
             terms[f"M3Q_{suffix}"] = fit.m3.imag
         terms[f"A5I_{suffix}"] = fit.a5.real
         terms[f"A5Q_{suffix}"] = fit.a5.imag
+        if blocker is not None:
+            b3, c3 = blocker[mode]
+            terms[f"B3I_{suffix}"], terms[f"B3Q_{suffix}"] = b3.real, b3.imag
+            terms[f"C3I_{suffix}"], terms[f"C3Q_{suffix}"] = c3.real, c3.imag
         terms[f"NF_{suffix}_DB"] = nf_db[mode]
     terms["F_HIGHPASS_HZ"] = gain.poles.f_highpass
     terms["F_POLE_HZ"] = gain.poles.f_pole
@@ -182,6 +193,13 @@ def terms_text(terms, corner, core="the extracted core"):
 # Model run
 # ----------------------------------------------------------------------------
 
+def _icarus(command, folder, out, log, what):
+    status = subprocess.run(command, cwd=folder, stdout=out,
+                            stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"{what} failed (exit status {status}); see {log}")
+
+
 def run_model(folder, levels, model=None):
     """Two-tone records of the model in folder/model, one vvp run each."""
     model_dir = os.path.abspath(os.path.join(folder, "model"))
@@ -190,26 +208,77 @@ def run_model(folder, levels, model=None):
     sources = [os.path.join(ROOT, TESTBENCH), os.path.abspath(model or MODEL)]
     log = os.path.join(model_dir, "icarus.log")
     with open(log, "w") as out:
-        status = subprocess.run(["iverilog", "-g2012", "-I",
-                                 os.path.abspath(folder), "-o",
-                                 binary] + sources, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-        if status != 0:
-            raise MeasureError(f"iverilog failed (exit status {status}); "
-                               f"see {log}")
+        _icarus(["iverilog", "-g2012", "-I", os.path.abspath(folder), "-o",
+                 binary] + sources, model_dir, out, log, "iverilog")
         for mode, mode_levels in levels.items():
             for level in mode_levels:
                 record = os.path.join(model_dir,
                                       model_fit.record_name(mode, level))
                 pd = 1 if mode == "on" else 0
-                status = subprocess.run(
-                    ["vvp", "-n", binary, f"+level={level}", f"+pd={pd}",
-                     f"+record={record}"], cwd=model_dir, stdout=out,
-                    stderr=subprocess.STDOUT).returncode
-                if status != 0 or not os.path.isfile(record):
-                    raise MeasureError(f"vvp failed at {mode} {level} dBm "
-                                       f"(exit status {status}); see {log}")
+                _icarus(["vvp", "-n", binary, f"+level={level}", f"+pd={pd}",
+                         f"+record={record}"], model_dir, out, log,
+                        f"vvp at {mode} {level} dBm")
+                if not os.path.isfile(record):
+                    raise MeasureError(f"vvp wrote no {record}; see {log}")
     return model_dir
+
+
+def run_model_desense(folder, terms, corner, unit=None, model=None):
+    """The model's wanted-tone records, in folder/model/blocker_UNIT.
+
+    The blocker terms are all 0, or all but the one named by unit, which
+    is 1.
+
+    Noise off and a 1 ps step, the transistors' stimulus and window.
+    Returns the folder that holds the records.
+    """
+    run_dir = os.path.abspath(os.path.join(folder, "model",
+                                           f"blocker_{unit or 'zero'}"))
+    os.makedirs(run_dir, exist_ok=True)
+    trial = dict(terms)
+    for name in BLOCKER_TERMS:
+        for mode in MODES:
+            trial[f"{name}_{mode.upper()}"] = 1.0 if name == unit else 0.0
+    terms_path = os.path.join(run_dir, "terms.svh")
+    with open(terms_path, "w") as fh:
+        fh.write(terms_text(trial, corner, f"the fitted terms with the "
+                                           f"blocker terms at "
+                                           f"{unit or 'zero'}"))
+    binary = os.path.join(run_dir, "lna_desense_tb.vvp")
+    log = os.path.join(run_dir, "icarus.log")
+    window_ns = model_fit.WINDOW * 1e9
+    with open(log, "w") as out:
+        _icarus(["iverilog", "-g2012", "-P", "lna_desense_tb.STEP_PS=1",
+                 "-P", "lna_desense_tb.NOISE=0", "-o", binary, terms_path,
+                 os.path.abspath(model or MODEL),
+                 os.path.join(ROOT, DESENSE_BENCH)], run_dir, out, log,
+                "iverilog")
+        for mode in MODES:
+            for blocker in (None,) + model_fit.BLOCKERS_HZ:
+                record = os.path.join(run_dir,
+                                      model_fit.desense_name(mode, blocker))
+                command = ["vvp", "-n", binary, f"+record={record}",
+                           f"+pd={1 if mode == 'on' else 0}",
+                           f"+wanted_hz={model_fit.F_WANTED:g}",
+                           "+wanted_dbm=-70", "+settle_ns=20",
+                           f"+window_ns={window_ns:g}", "+record_step_ps=1"]
+                if blocker is not None:
+                    command += [f"+blocker_hz={blocker:g}",
+                                f"+blocker_dbm={model_fit.BLOCKER_DBM:g}"]
+                _icarus(command, run_dir, out, log,
+                        f"vvp at {mode}, blocker {blocker}")
+                if not os.path.isfile(record):
+                    raise MeasureError(f"vvp wrote no {record}; see {log}")
+    return run_dir
+
+
+def gain_ratios(folder, mode):
+    """The wanted's gain under each blocker over its gain alone."""
+    alone = model_fit.wanted_gain(
+        os.path.join(folder, model_fit.desense_name(mode)))
+    return [model_fit.wanted_gain(
+        os.path.join(folder, model_fit.desense_name(mode, blocker))) / alone
+        for blocker in model_fit.BLOCKERS_HZ]
 
 
 # ----------------------------------------------------------------------------
@@ -299,8 +368,25 @@ def compute(argv=None):
                                                 IIP3_LEVELS[mode])
                        for mode in MODES}
 
+    # Blocker terms
+    blocker = None
+    if {f"{name}_{mode.upper()}" for name in BLOCKER_TERMS
+            for mode in MODES} <= declared:
+        plain = model_terms(gain, distortion, nf_db, f_envelope,
+                            {mode: (0j, 0j) for mode in MODES})
+        zero = run_model_desense(folder, plain, corner, None, args.model)
+        units = [run_model_desense(folder, plain, corner, name, args.model)
+                 for name in BLOCKER_TERMS]
+        blocker = {mode: model_fit.fit_blocker(
+            gain_ratios(source, mode), gain_ratios(zero, mode),
+            [gain_ratios(unit, mode) for unit in units]) for mode in MODES}
+        log.step("blocker")
+
     # Model
-    terms = model_terms(gain, distortion, nf_db, f_envelope)
+    terms = model_terms(gain, distortion, nf_db, f_envelope,
+                        None if blocker is None else
+                        {mode: (blocker[mode].b3, blocker[mode].c3)
+                         for mode in MODES})
     with open(os.path.join(folder, "terms.svh"), "w") as fh:
         fh.write(terms_text(terms, corner, core))
     model_dir = run_model(folder, IIP3_LEVELS, args.model)
@@ -319,13 +405,15 @@ def compute(argv=None):
         figures[f"gain_{mode}_db"] = model_fit.db20(gain.a1[mode])
     for mode in MODES:
         fit = distortion[mode]
-        figures[f"a3i_{mode}"] = fit.a3.real
-        figures[f"a3q_{mode}"] = fit.a3.imag
-        figures[f"a5i_{mode}"] = fit.a5.real
-        figures[f"a5q_{mode}"] = fit.a5.imag
+        complex_terms = [("a3", fit.a3), ("a5", fit.a5)]
         if envelope:
-            figures[f"m3i_{mode}"] = fit.m3.real
-            figures[f"m3q_{mode}"] = fit.m3.imag
+            complex_terms.append(("m3", fit.m3))
+        if blocker is not None:
+            complex_terms += [("b3", blocker[mode].b3),
+                              ("c3", blocker[mode].c3)]
+        for name, value in complex_terms:
+            figures[f"{name}i_{mode}"] = value.real
+            figures[f"{name}q_{mode}"] = value.imag
     for mode in MODES:
         figures[f"nf_{mode}_db"] = nf_db[mode]
     figures["f_highpass_ghz"] = gain.poles.f_highpass / 1e9
@@ -334,6 +422,15 @@ def compute(argv=None):
     figures["gain_fit_error_db"] = gain.error_db
     for mode in MODES:
         figures[f"im3_fit_error_{mode}_db"] = distortion[mode].error_db
+    if blocker is not None:
+        for mode in MODES:
+            fit = blocker[mode]
+            for index, f_hz in enumerate(model_fit.BLOCKERS_HZ):
+                name = f"desense_{mode}_{f_hz / 1e6:.0f}mhz"
+                figures[f"{name}_transistor_db"] = fit.transistor_db[index]
+                figures[f"{name}_model_db"] = fit.model_db[index]
+        figures["desense_fit_error_db"] = max(blocker[mode].error_db
+                                              for mode in MODES)
     return figures
 
 

@@ -7,8 +7,9 @@ The model's path from the EMF x to the output y is a high-pass HP, the odd
 polynomial v = a1 u + a3i u^3 + a3q D(u^3) + a5i u^5 + a5q D(u^5) and a
 second-order low-pass LP, all in discrete time at the model's step.  A model
 that declares envelope terms adds m3i u s + m3q D(u s) to v, s being u^2
-through a first-order low-pass ENV.  The
-responses below are those of its difference equations, so that the model
+through a first-order low-pass ENV, and one that declares the blocker terms
+adds b3i u r + b3q D(u r) + c3i u q + c3q D(u q), r being D(u)^2 - u^2
+and q (u + D(D(u)))^2, each through ENV twice.  The responses below are those of its difference equations, so that the model
 reproduces the fitted phasors and not merely their continuous-time limits.
 
 Records:
@@ -17,6 +18,8 @@ Records:
     model_noise_<mode>.dat   noise spectrum, real vector inoise_spectrum
                              (EMF-referred, V/sqrt(Hz))
     twotone_<mode>_<level>.dat   the twotone bench's transient record
+    desense_<mode>_none.dat, desense_<mode>_<MHz>mhz_m10.dat
+                             a wanted tone alone and against a blocker
 
 Two-tone phasors are referred to the EMF tones' own phasors E1 and E2: a
 fundamental to its tone, the IM3 line at 2f1-f2 to E1^2 conj(E2) and the one
@@ -56,6 +59,14 @@ Poles = namedtuple("Poles", "f_highpass f_pole q_pole")
 GainFit = namedtuple("GainFit", "a1 poles error_db")
 TwoTone = namedtuple("TwoTone", "e1 e2 fund_lo fund_hi im3_lo im3_hi")
 DistortionFit = namedtuple("DistortionFit", "a3 a5 m3 errors_db error_db")
+BlockerFit = namedtuple("BlockerFit", "b3 c3 transistor_db model_db error_db")
+
+# ----------------------------------------------------------------------------
+# Blocker constants
+# ----------------------------------------------------------------------------
+F_WANTED        = 1.80e9
+BLOCKERS_HZ     = (1.0e9, 2.4e9)
+BLOCKER_DBM     = -10
 
 
 # ----------------------------------------------------------------------------
@@ -279,16 +290,16 @@ def model_im3(poles, a3, a5, e1, e2, side, m3=0j, **kwargs):
     return complex(basis @ np.array(terms[:len(basis)]))
 
 
-def _solve(rows, targets, count):
+def _solve(rows, targets, count, what="the IM3 lines"):
     """Least squares of scaled real rows; every term must be determined."""
     matrix = np.array(rows)
     scale = np.max(np.abs(matrix), axis=0)
     if np.any(scale == 0):
-        raise MeasureError("a term has no effect on the IM3 lines")
+        raise MeasureError(f"a term has no effect on {what}")
     solution, _, rank, _ = np.linalg.lstsq(matrix / scale, np.array(targets),
                                            rcond=None)
     if rank < count:
-        raise MeasureError("the levels and lines do not separate the terms")
+        raise MeasureError(f"the records do not separate the terms of {what}")
     return solution / scale
 
 
@@ -371,6 +382,76 @@ def fit_distortion(records, poles, levels=None, third_order_levels=None,
             errors.append((index, side, db20(model) - db20(measured)))
     worst = max(abs(e[2]) for e in errors)
     return DistortionFit(a3, a5, m3, errors, worst)
+
+
+# ----------------------------------------------------------------------------
+# Blocker term
+# ----------------------------------------------------------------------------
+
+def desense_name(mode, blocker_hz=None, level=BLOCKER_DBM):
+    """Record name: desense_on_none.dat, desense_on_1000mhz_m10.dat."""
+    if blocker_hz is None:
+        return f"desense_{mode}_none.dat"
+    mhz = blocker_hz / 1e6
+    if not blocker_hz > 0 or abs(mhz - round(mhz)) > 1e-6 or level >= 0 \
+            or level != int(level):
+        raise MeasureError(f"no record name for a blocker of {level!r} dBm "
+                           f"at {blocker_hz!r} Hz")
+    return f"desense_{mode}_{int(round(mhz))}mhz_m{-int(level)}.dat"
+
+
+def wanted_gain(path, f_wanted=F_WANTED, blockers=BLOCKERS_HZ, window=WINDOW):
+    """Complex gain of the wanted tone, its output line over its EMF line."""
+    check_coherent([f_wanted] + list(blockers), window)
+    rec = read_tran(path, ("vout", "vemf"))
+    _, (out, emf) = uniform_window(rec.scale, [rec.vector("vout"),
+                                               rec.vector("vemf")],
+                                   window, min_rate=max([f_wanted]
+                                                        + list(blockers)))
+    source = phasor(emf, f_wanted, window)
+    db20(source, f"{path}: EMF line of the wanted tone")
+    gain = phasor(out, f_wanted, window) / source
+    db20(gain, f"{path}: output line of the wanted tone")
+    return gain
+
+
+def fit_blocker(transistor, model_zero, model_units):
+    """Complex b3 and c3 of one mode from the wanted's gain under each blocker.
+
+    transistor and model_zero list, per blocker, the wanted tone's complex
+    gain with the blocker over its gain alone, the transistors' and the
+    model's with the blocker terms at 0; model_units lists the model's
+    ratios with one of b3i, b3q, c3i and c3q at 1, in that order.  The
+    model's wanted line is linear in the terms, so they solve
+    r0 + sum_k t_k (r_k - r0) = r in least squares over the real and
+    imaginary parts at every blocker, each blocker's error divided by its
+    own size.  Two blockers determine the four terms exactly.  Drops are
+    positive for a loss.
+    """
+    count = len(transistor)
+    if not (count == len(model_zero) >= 2 and len(model_units) == 4
+            and all(len(unit) == count for unit in model_units)):
+        raise MeasureError("the blocker fit needs the transistors' and the "
+                           "model's ratios at two blockers at least, and "
+                           "the model's with each of four terms")
+    target = np.array(transistor, dtype=complex)
+    zero = np.array(model_zero, dtype=complex)
+    target_db = np.array([-db20(r, "transistor gain ratio") for r in target])
+    scale = np.abs(target)
+    columns = []
+    for unit in model_units:
+        slope = (np.array(unit, dtype=complex) - zero) / scale
+        columns.append(np.concatenate([slope.real, slope.imag]))
+    wanted = (target - zero) / scale
+    terms = _solve(np.array(columns).T,
+                   np.concatenate([wanted.real, wanted.imag]), 4,
+                   "the wanted tone")
+    model = zero + np.array([np.array(unit, dtype=complex) - zero
+                             for unit in model_units]).T @ terms
+    model_db = np.array([-db20(r, "model gain ratio") for r in model])
+    return BlockerFit(complex(terms[0], terms[1]), complex(terms[2], terms[3]),
+                      tuple(target_db), tuple(model_db),
+                      float(np.max(np.abs(model_db - target_db))))
 
 
 # ----------------------------------------------------------------------------

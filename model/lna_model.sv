@@ -8,8 +8,12 @@
 //   e  = x + n                                 n: excess noise, (F - 1) 4 k T0 Rs
 //   u  = HP(e)                                 first order, corner F_HIGHPASS_HZ
 //   s  = ENV(u^2)                              first order, corner F_ENVELOPE_HZ
+//   b  = LP(u)
+//   r  = ENV(ENV(D(b)^2 - b^2))
+//   q  = ENV(ENV((b + D(D(b)))^2))
 //   v  = a1 u + a3i u^3 + a3q D(u^3) + m3i u s + m3q D(u s)
 //          + a5i u^5 + a5q D(u^5)
+//          + b3i u r + b3q D(u r) + c3i u q + c3q D(u q)
 //   y  = LP(v)                                 second order, F_POLE_HZ and Q_POLE
 //
 // D(w) = (1 / w0) dw/dt, w0 = 2 pi F_QUADRATURE_HZ, is the quadrature branch:
@@ -17,10 +21,17 @@
 // a5 = a5i + j a5q are complex there. The envelope term m3 = m3i + j m3q
 // is third order with memory: the slow part of u^2 returns through the bias
 // networks, and its phase at the tone spacing splits the two IM3 lines by
-// more than the quadrature branch can. Each PD mode has its own a1, a3, m3,
-// a5 and NF; the poles and the envelope corner are shared. The terms of each
-// corner come from the model bench, as a macro of parameter overrides in
-// model/terms/CORNER.svh.
+// more than the quadrature branch can. The blocker terms b3 = b3i + j b3q
+// and c3 = c3i + j c3q weigh the power of a tone of frequency f by
+// x = (f / f0)^2 - 1 and by x^2, times |LP(f)|^2: they vanish for the two-tone test near
+// 1.85 GHz and set how a wanted tone's gain falls under a blocker at 1.0 or
+// 2.4 GHz, which the two-tone terms cannot tell. They are taken from b,
+// band-limited by the output poles, because D would lift the model's white
+// noise near the Nyquist frequency by (f / f0)^2 and more, and filtered
+// twice because D(b)^2 - b^2 holds a large line at 2f. Each PD mode has its
+// own a1, a3, m3, a5, b3, c3 and NF; the poles and the envelope corner are
+// shared. The terms of each corner come from the model bench, as a macro of
+// parameter overrides in model/terms/CORNER.svh.
 
 `timescale 1ps/1fs
 
@@ -35,6 +46,10 @@ module lna_model #(
   parameter real M3Q_ON         = 0.0,    // V/V^3
   parameter real A5I_ON         = 0.0,    // V/V^5
   parameter real A5Q_ON         = 0.0,    // V/V^5
+  parameter real B3I_ON         = 0.0,    // V/V^3
+  parameter real B3Q_ON         = 0.0,    // V/V^3
+  parameter real C3I_ON         = 0.0,    // V/V^3
+  parameter real C3Q_ON         = 0.0,    // V/V^3
   parameter real NF_ON_DB       = 0.0,
 
   // ------------------------------------------------------------------------
@@ -47,6 +62,10 @@ module lna_model #(
   parameter real M3Q_OFF        = 0.0,
   parameter real A5I_OFF        = 0.0,
   parameter real A5Q_OFF        = 0.0,
+  parameter real B3I_OFF        = 0.0,
+  parameter real B3Q_OFF        = 0.0,
+  parameter real C3I_OFF        = 0.0,
+  parameter real C3Q_OFF        = 0.0,
   parameter real NF_OFF_DB      = 0.0,
 
   // ------------------------------------------------------------------------
@@ -118,29 +137,49 @@ module lna_model #(
   integer seed = SEED;
   real    noise;
   real    e, e_last;
-  real    u;
+  real    u, u_last;
   real    square, square_last, envelope;
+  real    band, band_last, band_last2, u_last2;
+  real    slope, slope_last, curve;
+  real    split, split_last, split_filtered, split_filtered_last, split_envelope;
+  real    even, even_last, even_filtered, even_filtered_last, even_envelope;
+  real    split_term, split_term_last, even_term, even_term_last;
   real    cube, cube_last;
   real    memory, memory_last;
   real    fifth, fifth_last;
   real    v, v_last, v_last2;
   real    y, y_last, y_last2;
-  real    a1, a3i, a3q, m3i, m3q, a5i, a5q, nf_db;
+  real    a1, a3i, a3q, m3i, m3q, a5i, a5q, b3i, b3q, c3i, c3q, nf_db;
   real    sigma;
 
   initial begin
-    e_last      = 0.0;
-    u           = 0.0;
-    square_last = 0.0;
-    envelope    = 0.0;
-    cube_last   = 0.0;
-    memory_last = 0.0;
-    fifth_last  = 0.0;
-    v_last      = 0.0;
-    v_last2     = 0.0;
-    y_last      = 0.0;
-    y_last2     = 0.0;
-    rf_out      = 0.0;
+    e_last                = 0.0;
+    u                     = 0.0;
+    u_last                = 0.0;
+    u_last2               = 0.0;
+    band_last             = 0.0;
+    band_last2            = 0.0;
+    square_last           = 0.0;
+    envelope              = 0.0;
+    slope_last            = 0.0;
+    split_last            = 0.0;
+    split_filtered        = 0.0;
+    split_filtered_last   = 0.0;
+    split_envelope        = 0.0;
+    even_last             = 0.0;
+    even_filtered         = 0.0;
+    even_filtered_last    = 0.0;
+    even_envelope         = 0.0;
+    split_term_last       = 0.0;
+    even_term_last        = 0.0;
+    cube_last             = 0.0;
+    memory_last           = 0.0;
+    fifth_last            = 0.0;
+    v_last                = 0.0;
+    v_last2               = 0.0;
+    y_last                = 0.0;
+    y_last2               = 0.0;
+    rf_out                = 0.0;
   end
 
   // --------------------------------------------------------------------------
@@ -150,9 +189,11 @@ module lna_model #(
     if (pd_en) begin
       a1 = GAIN_ON;  a3i = A3I_ON;  a3q = A3Q_ON;  m3i = M3I_ON;  m3q = M3Q_ON;
       a5i = A5I_ON;  a5q = A5Q_ON;  nf_db = NF_ON_DB;
+      b3i = B3I_ON;  b3q = B3Q_ON;  c3i = C3I_ON;  c3q = C3Q_ON;
     end else begin
       a1 = GAIN_OFF; a3i = A3I_OFF; a3q = A3Q_OFF; m3i = M3I_OFF; m3q = M3Q_OFF;
       a5i = A5I_OFF; a5q = A5Q_OFF; nf_db = NF_OFF_DB;
+      b3i = B3I_OFF; b3q = B3Q_OFF; c3i = C3I_OFF; c3q = C3Q_OFF;
     end
   end
 
@@ -175,17 +216,46 @@ module lna_model #(
     envelope    = ENV_B0 * (square + square_last) + ENV_A1 * envelope;
     square_last = square;
 
+    // Blocker envelopes, weighted by x and by x^2
+    band                = LP_B0 * (u + 2.0 * u_last + u_last2)
+                        + LP_A1 * band_last + LP_A2 * band_last2;
+    slope               = (band - band_last) / (W0 * STEP_S);
+    curve               = (slope - slope_last) / (W0 * STEP_S);
+    split               = slope * slope - band * band;
+    even                = (band + curve) * (band + curve);
+    split_filtered      = ENV_B0 * (split + split_last) + ENV_A1 * split_filtered;
+    split_envelope      = ENV_B0 * (split_filtered + split_filtered_last)
+                        + ENV_A1 * split_envelope;
+    even_filtered       = ENV_B0 * (even + even_last) + ENV_A1 * even_filtered;
+    even_envelope       = ENV_B0 * (even_filtered + even_filtered_last)
+                        + ENV_A1 * even_envelope;
+    split_last          = split;
+    split_filtered_last = split_filtered;
+    even_last           = even;
+    even_filtered_last  = even_filtered;
+    slope_last          = slope;
+    band_last2          = band_last;
+    band_last           = band;
+    u_last2             = u_last;
+    u_last              = u;
+
     // Odd terms, in phase and in quadrature
-    cube   = u * u * u;
-    fifth  = cube * u * u;
-    memory = u * envelope;
-    v      = a1 * u
-           + a3i * cube   + a3q * (cube   - cube_last)   / (W0 * STEP_S)
-           + m3i * memory + m3q * (memory - memory_last) / (W0 * STEP_S)
-           + a5i * fifth  + a5q * (fifth  - fifth_last)  / (W0 * STEP_S);
-    cube_last   = cube;
-    memory_last = memory;
-    fifth_last  = fifth;
+    cube       = u * u * u;
+    fifth      = cube * u * u;
+    memory     = u * envelope;
+    split_term = u * split_envelope;
+    even_term  = u * even_envelope;
+    v = a1  * u
+      + a3i * cube       + a3q * (cube       - cube_last)       / (W0 * STEP_S)
+      + m3i * memory     + m3q * (memory     - memory_last)     / (W0 * STEP_S)
+      + a5i * fifth      + a5q * (fifth      - fifth_last)      / (W0 * STEP_S)
+      + b3i * split_term + b3q * (split_term - split_term_last) / (W0 * STEP_S)
+      + c3i * even_term  + c3q * (even_term  - even_term_last)  / (W0 * STEP_S);
+    cube_last       = cube;
+    memory_last     = memory;
+    fifth_last      = fifth;
+    split_term_last = split_term;
+    even_term_last  = even_term;
 
     // Output poles
     y       = LP_B0 * (v + 2.0 * v_last + v_last2) + LP_A1 * y_last + LP_A2 * y_last2;

@@ -46,11 +46,11 @@ def poles_of(terms):
     return Poles(terms["f_highpass_hz"], terms["f_pole_hz"], terms["q_pole"])
 
 
-def model_output(x, terms, a3=None, a5=None, m3=0j):
+def model_output(x, terms, a3=None, a5=None, m3=0j, b3=0j, c3=0j):
     """lna_model's difference equations, noise off, on samples x.
 
     m3 is the envelope term of a model that declares it, with its corner
-    at model_fit.F_ENVELOPE_HZ.
+    at model_fit.F_ENVELOPE_HZ, and b3 and c3 its blocker terms.
     """
     a3 = complex(terms["a3i"], terms["a3q"]) if a3 is None else a3
     a5 = complex(terms["a5i"], terms["a5q"]) if a5 is None else a5
@@ -66,17 +66,32 @@ def model_output(x, terms, a3=None, a5=None, m3=0j):
     def quadrature(w):
         return np.diff(w, prepend=0.0) / (w0 * STEP)
 
+    def lowpass(w):
+        wp = 2 * math.pi * terms["f_pole_hz"]
+        q = terms["q_pole"]
+        norm = k * k + k * wp / q + wp * wp
+        b0 = wp * wp / norm
+        a1 = 2 * (k * k - wp * wp) / norm
+        a2 = -(k * k - k * wp / q + wp * wp) / norm
+        return lfilter([b0, 2 * b0, b0], [1.0, -a1, -a2], w)
+
+    band = lowpass(u)
+    slope = np.diff(band, prepend=0.0) / (w0 * STEP)
+    curve = np.diff(slope, prepend=0.0) / (w0 * STEP)
+    split, even = slope ** 2 - band ** 2, (band + curve) ** 2
+    for _ in range(2):
+        split = lfilter([we / (k + we), we / (k + we)],
+                        [1.0, -(k - we) / (k + we)], split)
+        even = lfilter([we / (k + we), we / (k + we)],
+                       [1.0, -(k - we) / (k + we)], even)
+    split, even = u * split, u * even
     v = (terms["gain"] * u
+         + b3.real * split + b3.imag * quadrature(split)
+         + c3.real * even + c3.imag * quadrature(even)
          + a3.real * cube + a3.imag * quadrature(cube)
          + m3.real * memory + m3.imag * quadrature(memory)
          + a5.real * fifth + a5.imag * quadrature(fifth))
-    wp = 2 * math.pi * terms["f_pole_hz"]
-    q = terms["q_pole"]
-    norm = k * k + k * wp / q + wp * wp
-    b0 = wp * wp / norm
-    a1 = 2 * (k * k - wp * wp) / norm
-    a2 = -(k * k - k * wp / q + wp * wp) / norm
-    return lfilter([b0, 2 * b0, b0], [1.0, -a1, -a2], v)
+    return lowpass(v)
 
 
 def two_tones(level):
@@ -378,14 +393,19 @@ def test_bench_fails_outside_the_sign_off(monkeypatch):
 # The model in Icarus
 # ----------------------------------------------------------------------------
 
-def test_icarus_model_reproduces_the_basis(tmp_path):
+def known_model():
+    """Known PD-on terms as the bench's fits: terms, gain, a3 and a5."""
     assert shutil.which("iverilog") and shutil.which("vvp"), \
         "Icarus Verilog (iverilog, vvp) must be installed"
     terms = known_terms()["on"]
     gain = model_fit.GainFit({"on": terms["gain"], "off": terms["gain"]},
                              poles_of(terms), 0.0)
-    a3 = complex(terms["a3i"], terms["a3q"])
-    a5 = complex(terms["a5i"], terms["a5q"])
+    return (terms, gain, complex(terms["a3i"], terms["a3q"]),
+            complex(terms["a5i"], terms["a5q"]))
+
+
+def test_icarus_model_reproduces_the_basis(tmp_path):
+    terms, gain, a3, a5 = known_model()
     m3 = complex(-120.0, -50.0)
     fit = model_fit.DistortionFit(a3, a5, m3, [], 0.0)
     text = model_bench.terms_text(
@@ -401,3 +421,129 @@ def test_icarus_model_reproduces_the_basis(tmp_path):
                                     side, m3=m3,
                                     f_envelope=model_fit.F_ENVELOPE_HZ)
         assert close(model, line, db=0.001, degrees=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Blocker term
+# ----------------------------------------------------------------------------
+
+def wanted_and_blocker(blocker_hz, level=-10.0):
+    """The desense stimulus: -70 dBm at 1.80 GHz and one blocker."""
+    t = np.arange(STEPS + 1) * STEP
+    ramp = np.where(t < 8e-9, 0.5 * (1 - np.cos(np.pi * t / 8e-9)), 1.0)
+    x = ramp * (emf_for_dbm(-70.0) * np.sin(2 * np.pi * 1.80e9 * t)
+                + emf_for_dbm(level) * np.sin(2 * np.pi * blocker_hz * t))
+    return t, x
+
+
+# Ratios near the tt corner's: the model's with the blocker terms at 0, and
+# its change per unit of b3i, b3q, c3i and c3q, at 1.0 and 2.4 GHz.
+RATIO_ZERO = np.array([cmath.rect(0.818, math.radians(-10.1)),
+                       cmath.rect(0.808, math.radians(-8.9))])
+RATIO_SLOPES = np.array([[-4.3e-3 + 0.1e-3j, 4.3e-3 - 0.1e-3j],
+                         [0.1e-3 - 4.2e-3j, -0.1e-3 + 4.2e-3j],
+                         [3.1e-3 + 0.0e-3j, 3.0e-3 - 0.1e-3j],
+                         [0.0e-3 + 3.0e-3j, 0.1e-3 + 3.1e-3j]])
+
+
+def ratios_at(terms):
+    return RATIO_ZERO + np.asarray(terms, dtype=float) @ RATIO_SLOPES
+
+
+def units():
+    return [ratios_at(row) for row in np.eye(4)]
+
+
+@pytest.mark.parametrize("known", [(16.8, -23.0, -14.7, -52.5),
+                                   (-30.0, 12.0, 45.0, -8.0)])
+def test_known_blocker_terms_recovered(known):
+    fit = model_fit.fit_blocker(ratios_at(known), ratios_at(np.zeros(4)),
+                                units())
+    assert fit.b3 == pytest.approx(complex(known[0], known[1]), rel=1e-6)
+    assert fit.c3 == pytest.approx(complex(known[2], known[3]), rel=1e-6)
+    assert fit.error_db < 1e-9
+    drops = [-20 * math.log10(abs(r)) for r in ratios_at(known)]
+    assert fit.transistor_db == pytest.approx(drops, abs=1e-9)
+    assert fit.model_db == pytest.approx(drops, abs=1e-6)
+
+
+def test_blocker_fit_gives_the_same_terms_in_either_order():
+    known = (16.8, -23.0, -14.7, -52.5)
+    forward = model_fit.fit_blocker(ratios_at(known), ratios_at(np.zeros(4)),
+                                    units())
+    backward = model_fit.fit_blocker(ratios_at(known)[::-1],
+                                     ratios_at(np.zeros(4))[::-1],
+                                     [unit[::-1] for unit in units()])
+    assert forward.b3 == pytest.approx(backward.b3, rel=1e-9)
+    assert forward.c3 == pytest.approx(backward.c3, rel=1e-9)
+    assert forward.transistor_db == pytest.approx(
+        backward.transistor_db[::-1], abs=1e-12)
+
+
+def test_blocker_term_without_effect_fails():
+    dead = units()
+    dead[2] = ratios_at(np.zeros(4))
+    with pytest.raises(MeasureError, match="no effect on the wanted tone"):
+        model_fit.fit_blocker(ratios_at((1, 2, 3, 4)), ratios_at(np.zeros(4)),
+                              dead)
+    with pytest.raises(MeasureError, match="two blockers"):
+        model_fit.fit_blocker(ratios_at((1, 2, 3, 4))[:1],
+                              ratios_at(np.zeros(4))[:1],
+                              [unit[:1] for unit in units()])
+
+
+def test_wanted_gain_of_a_known_record(tmp_path):
+    t, x = wanted_and_blocker(1.0e9)
+    wanted = emf_for_dbm(-70.0) * np.sin(2 * np.pi * 1.80e9 * t
+                                         + math.radians(30.0))
+    blocker = x - emf_for_dbm(-70.0) * np.sin(2 * np.pi * 1.80e9 * t)
+    path = write_tran(str(tmp_path / "known.dat"), t,
+                      {"vout": 3.0 * wanted + 0.5 * blocker, "vemf": x})
+    gain = model_fit.wanted_gain(path)
+    assert abs(gain) == pytest.approx(3.0, rel=1e-3)
+    assert math.degrees(cmath.phase(gain)) == pytest.approx(30.0, abs=0.1)
+
+
+def test_wanted_gain_of_a_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing record"):
+        model_fit.wanted_gain(str(tmp_path / "desense_on_none.dat"))
+    with pytest.raises(MeasureError, match=":4:"):
+        model_fit.wanted_gain(os.path.join(CASES, "garbled_line.dat"))
+
+
+def test_desense_names():
+    assert model_fit.desense_name("on") == "desense_on_none.dat"
+    assert model_fit.desense_name("off", 2.4e9) == \
+        "desense_off_2400mhz_m10.dat"
+    with pytest.raises(MeasureError):
+        model_fit.desense_name("on", 2.4e9, level=10)
+
+
+def test_icarus_blocker_terms_follow_their_equations(tmp_path):
+    terms, gain, a3, a5 = known_model()
+    fit = model_fit.DistortionFit(a3, a5, 0j, [], 0.0)
+    plain = model_bench.model_terms(gain, {"on": fit, "off": fit},
+                                    {"on": 3.0, "off": 3.0},
+                                    model_fit.F_ENVELOPE_HZ,
+                                    {"on": (0j, 0j), "off": (0j, 0j)})
+    units = {"B3I": (1.0, 0j), "B3Q": (1.0j, 0j), "C3I": (0j, 1.0),
+             "C3Q": (0j, 1.0j)}
+    for unit, (b3, c3) in units.items():
+        run_dir = model_bench.run_model_desense(str(tmp_path), plain, "tt",
+                                                unit)
+        for blocker_hz in model_fit.BLOCKERS_HZ:
+            t, x = wanted_and_blocker(blocker_hz)
+            expected = {}
+            for scale in (0.0, 1.0):
+                path = write_tran(str(tmp_path / f"numpy_{scale:g}.dat"), t,
+                                  {"vout": model_output(x, terms,
+                                                        b3=scale * b3,
+                                                        c3=scale * c3),
+                                   "vemf": x})
+                expected[scale] = model_fit.wanted_gain(path)
+            icarus = model_fit.wanted_gain(os.path.join(
+                run_dir, model_fit.desense_name("on", blocker_hz)))
+            assert close(icarus, expected[1.0], db=0.001, degrees=0.01)
+            # The term moves the wanted tone.
+            assert abs(expected[1.0] - expected[0.0]) > \
+                1e-3 * abs(expected[0.0])
