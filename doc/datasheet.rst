@@ -207,7 +207,9 @@ a 0.5 pF cap_mim_m3_1 load. The reference is an ideal 100 uA source, and
 -----------
 
 The figures below come from one whole sign-off run, ``signoff run
-signoff/lna.toml`` (RUN_NOTE). The core ``lna_core`` is drawn and extracted
+signoff/lna.toml`` (run within a clean-clone run of ``.ci/run``: 53
+minutes 54 seconds on 8 cores, 1201 s for the rows and 2033 s for the
+planted faults, SIGNOFF OPEN). The core ``lna_core`` is drawn and extracted
 (capacitance only), and ``lna_bias`` and ``lna_decap`` are schematics, so
 every figure of this section is extracted unless it says otherwise. The
 specification sets IIP3 and the PD lift on the schematic; their schematic
@@ -215,7 +217,9 @@ figures, from ``signoff sim signoff/lna.toml pdlift --schematic`` at the
 five corners of the specification, are in the design notes (Section 4.4)
 and in Section 9. The tables of this section are written by
 ``doc/tables.py`` (``make tables``) from that run's folder, and judge
-nothing themselves.
+nothing themselves. The status column holds the sign-off's own words, which
+say "on the schematic" for every row because ``lna_bias`` and ``lna_decap``
+are simulated from their netlists; the core in those runs is extracted.
 
 .. include:: results.rst
 
@@ -364,17 +368,17 @@ model split them as the transistors do (3.5 to 6 dB with PD on).
 The blocker terms b3 = b3i + j b3q and c3 = c3i + j c3q are the first and
 second terms of the cross-modulation in the blocker's frequency f about f0 =
 1.85 GHz. r weighs the power of a tone by x = (f / f0)^2 - 1 and q by x^2,
-both times |LP(f)|^2; x is -0.71 at 1.0 GHz, +0.68 at 2.4 GHz and within
-0.06 of zero for the two tones at 1.80 and 1.90 GHz, so the blocker terms
-set how a blocker at 1.0 or 2.4 GHz pulls the wanted tone's gain and leave
-the two-tone fit, where x is nearly zero, to the other terms. They are taken
-from b, which the output poles band-limit, since D would lift the model's
-white noise near the Nyquist frequency by (f / f0)^2 and more, and their
-envelopes are filtered twice, since D(b)^2 - b^2 also holds a line at twice
-the tone's frequency, which one 100 MHz pole would pass into the IM3 lines.
-The filters are bilinear, and D is a backward difference. ``pd_en`` selects
-the PD-on or PD-off set of a1, a3, m3, a5, b3, c3 and NF; the poles are
-shared.
+both times the power gain of LP at f; x is -0.71 at 1.0 GHz, +0.68 at 2.4
+GHz and within 0.06 of zero for the two tones at 1.80 and 1.90 GHz, so the
+blocker terms set how a blocker at 1.0 or 2.4 GHz pulls the wanted tone's
+gain and leave the two-tone fit, where x is nearly zero, to the other terms.
+They are taken from b, which the output poles band-limit, since D would lift
+the model's white noise near the Nyquist frequency by (f / f0)^2 and more,
+and their envelopes are filtered twice, since D(b)^2 - b^2 also holds a line
+at twice the tone's frequency, which one 100 MHz pole would pass into the
+IM3 lines. The filters are bilinear, and D is a backward difference.
+``pd_en`` selects the PD-on or PD-off set of a1, a3, m3, a5, b3, c3 and NF;
+the poles are shared.
 
 Noise is a seeded Gaussian sequence (``$dist_normal`` from SEED, default 1)
 whose variance (F - 1) 4 k T0 Rs / (2 STEP) puts the noise figure NF of the
@@ -453,7 +457,9 @@ EMF, and the model's gain already holds the 100 ohm source and the mixer
 load. Noise is on by default; a record that compares distortion alone sets
 NOISE to 0, and one that needs independent noise sets its own SEED. The
 step must stay at 1 ps or below for the two-tone terms (the blocker records
-use 4 ps, checked against 1 ps in Section 7).
+use 4 ps, checked against 1 ps in Section 7). The blocker terms are fitted
+at 1.0 and 2.4 GHz and grow with x^2 away from 1.85 GHz, so a blocker
+outside that span is extrapolated, the more so the farther it lies.
 
 7. Blocker Records
 ==================
@@ -622,13 +628,15 @@ other open items, are given in the following table.
 The runs behind this datasheet, and what they leave out, are the
 following.
 
-* The whole sign-off, ``signoff run signoff/lna.toml`` (RUN_TIME on 8
-  cores, SIGNOFF OPEN), runs every row at the ten corners, the twenty
-  mismatch samples of the two-tone test at tt, and the three planted
-  faults. It gives Section 4. The mismatch samples at the worst corner,
+* The whole sign-off, ``signoff run signoff/lna.toml`` (53 minutes 54
+  seconds on 8 cores within ``.ci/run``, SIGNOFF OPEN), runs every row at
+  the ten corners, the twenty mismatch samples of the two-tone test at tt,
+  and the three planted faults. It gives Section 4. The mismatch samples at the worst corner,
   ss_cold, are run by ``make mismatch`` and are in the design notes
   (Section 8), not in the sign-off.
 * ``signoff run signoff/lna_core.toml`` checks the drawing (Section 8).
+  Both runs are part of ``.ci/run``, which took 55 minutes 4 seconds on a
+  clean clone with an empty HOME, installs and 146 tests included.
 * ``make model-terms`` runs the model bench at the ten corners and gives
   the committed terms (Section 6).
 * ``make blocker-records`` and ``make desense-check`` give Section 7. The
