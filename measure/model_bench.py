@@ -8,14 +8,14 @@ and SIGNOFF_NETLIST set.  In SIGNOFF_DIR it simulates the transistors with
 benches/model_ac.sp, model_noise.sp, model_sweep.sp and model_desense.sp,
 fits the model's terms, writes them as terms.svh, runs the model in Icarus
 on the two-tone test (model/lna_twotone_tb.sv, records in
-SIGNOFF_DIR/model) and prints the figures.  Any failed simulation or fit exits non-zero with nothing on
-stdout.
+SIGNOFF_DIR/model) and prints the figures.  Any failed simulation or fit
+exits non-zero with nothing on stdout.
 
 The terms follow the parameters that the model declares: a model with
 M3I_ON and its kin gets the envelope terms as well, and one with B3I_ON,
-C3I_ON and their kin the blocker terms.  --records DIR fits
-the transistor records of a finished run again, with no simulation,
---model PATH takes another model source.
+C3I_ON and their kin the blocker terms.  --records DIR fits the transistor
+records of a finished run again, with no simulation, --model PATH takes
+another model source.
 
 The fit is staged: a3 and m3 from the one level of IIP3_LEVELS at which
 the transistors' IIP3 is lowest, a5 from the levels above it with those
@@ -24,10 +24,9 @@ worst.  b3 and c3 come last, from the wanted tone's gain under a -10 dBm
 blocker at 1.0 and 2.4 GHz, with the model run with the blocker terms at 0
 and with each of them at 1 in turn (model/lna_desense_tb.sv, noise off,
 records in SIGNOFF_DIR/model/blocker_zero, blocker_B3I and so on).
---joint
-fits every term to every level at once, and --fit-lowest N fits them all
-to the N lowest levels of each mode alone; both are kept for the recorded
-attempts of the design notes.
+--joint fits every term to every level at once, and --fit-lowest N fits
+them all to the N lowest levels of each mode alone; both are kept for the
+recorded attempts of the design notes.
 """
 
 import argparse
@@ -241,9 +240,9 @@ def run_model_desense(folder, terms, corner, unit=None, model=None):
             trial[f"{name}_{mode.upper()}"] = 1.0 if name == unit else 0.0
     terms_path = os.path.join(run_dir, "terms.svh")
     with open(terms_path, "w") as fh:
-        fh.write(terms_text(trial, corner, f"the fitted terms with the "
-                                           f"blocker terms at "
-                                           f"{unit or 'zero'}"))
+        trial_name = f"{unit} at 1" if unit else "all blocker terms at 0"
+        fh.write(terms_text(trial, corner, f"the fitted terms with "
+                                           f"{trial_name}"))
     binary = os.path.join(run_dir, "lna_desense_tb.vvp")
     log = os.path.join(run_dir, "icarus.log")
     window_ns = model_fit.WINDOW * 1e9

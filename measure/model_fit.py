@@ -64,6 +64,7 @@ BlockerFit = namedtuple("BlockerFit", "b3 c3 transistor_db model_db error_db")
 # ----------------------------------------------------------------------------
 # Blocker constants
 # ----------------------------------------------------------------------------
+# The stimulus of benches/model_desense.sp, which must agree with these.
 F_WANTED        = 1.80e9
 BLOCKERS_HZ     = (1.0e9, 2.4e9)
 BLOCKER_DBM     = -10
