@@ -8,9 +8,10 @@ polynomial v = a1 u + a3i u^3 + a3q D(u^3) + a5i u^5 + a5q D(u^5) and a
 second-order low-pass LP, all in discrete time at the model's step.  A model
 that declares envelope terms adds m3i u s + m3q D(u s) to v, s being u^2
 through a first-order low-pass ENV, and one that declares the blocker terms
-adds b3i u r + b3q D(u r) + c3i u q + c3q D(u q), r being D(u)^2 - u^2
-and q (u + D(D(u)))^2, each through ENV twice.  The responses below are those of its difference equations, so that the model
-reproduces the fitted phasors and not merely their continuous-time limits.
+adds b3i u r + b3q D(u r) + c3i u q + c3q D(u q), r being D(b)^2 - b^2 and
+q (b + D(D(b)))^2 with b = LP(u), each through ENV twice.  The responses
+below are those of its difference equations, so that the model reproduces
+the fitted phasors and not merely their continuous-time limits.
 
 Records:
 
@@ -386,7 +387,7 @@ def fit_distortion(records, poles, levels=None, third_order_levels=None,
 
 
 # ----------------------------------------------------------------------------
-# Blocker term
+# Blocker terms
 # ----------------------------------------------------------------------------
 
 def desense_name(mode, blocker_hz=None, level=BLOCKER_DBM):
