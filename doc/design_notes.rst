@@ -1440,3 +1440,153 @@ beside the two-tone sweep, one thread each, was tried to shorten the bench:
 seconds of wall time and 114 CPU minutes, against 10 minutes 54 seconds and
 70 CPU minutes with the decks in turn, because up to sixteen runs then
 shared the eight cores and each ran slower. The decks run in turn.
+
+12. Supply-Independent Bias
+===========================
+
+12.1 Supply Dependence of the Drawn Core's Bias
+-----------------------------------------------
+
+The stage currents of the drawn core's bias followed the supply. They are
+given in the following table, from 1.62 to 1.98 V at fixed process and
+temperature (``signoff sim signoff/lna.toml bias --corner tt,ss_hot,ff_cold
+--at vdd=1.62,1.8,1.98``, extracted core; CS, CD and PD currents from their
+replicas times the finger ratio, CG from its Ls).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG (mA)
+     - CS (mA)
+     - CD (mA)
+     - PD (uA)
+     - Supply (mA)
+   * - tt
+     - 1.75 to 2.22 (+27 %)
+     - 3.19 to 3.66 (+15 %)
+     - 3.97 to 4.55 (+15 %)
+     - 4.39 to 4.83 (+10 %)
+     - 20.09 to 23.91
+   * - ss_hot
+     - 1.60 to 1.96 (+22 %)
+     - 3.17 to 3.59 (+13 %)
+     - 3.94 to 4.44 (+13 %)
+     - 4.36 to 4.73 (+9 %)
+     - 19.31 to 22.32
+   * - ff_cold
+     - 2.07 to 2.75 (+33 %)
+     - 3.21 to 3.78 (+18 %)
+     - 4.00 to 4.69 (+17 %)
+     - 4.41 to 4.94 (+12 %)
+     - 21.73 to 27.09
+
+The CS and CD shares come from the PMOS copies, whose drains sat up to
+0.35 V off the master's, and from the NMOS copy that feeds the master, whose
+drain follows vdd - Vsg. The CG stage adds about 10 % of its own, because
+M1's drain sits on x = vdd - I1 R1 while its replica is a diode at
+Vds = Vgs (0.79 V against 1.0 to 1.36 V at tt).
+
+12.2 Main-Path Current Law
+--------------------------
+
+The law of the main path's currents was chosen from a sweep of gain, NF and
+power at the ten corners of ``signoff/lna.toml`` and the four other
+crossings. Each candidate law was stood in for by the bench reference,
+scaled at each corner by the law's factor (PTAT: T / 300.15 K; 1/R: R1 at
+tt over R1 at the corner, read from a res_high_po of R1's size; PTAT/R:
+both) and by the ratio of the CS current at 1.8 V to that at the corner's
+supply, so that every run stands for supply-independent copies. The runs
+were ``signoff sim benches/crossings.toml ac noise bias --corner C --at
+ibias_ua=...`` on a scratch copy whose board reference reads
+``{ibias_ua*1e-6}`` (extracted core of the drawing before Section 9.4).
+Each cell of the following table gives the least gain and the flatness in
+dB, the NF at 1.8 GHz in dB and the supply power in mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Constant
+     - PTAT
+     - 1/R
+     - PTAT/R
+   * - tt
+     - 11.83, 1.03, 3.81, 39.4
+     - the same
+     - the same
+     - the same
+   * - ss_cold
+     - 13.22, 1.31, 3.02, 30.9
+     - 12.03, 1.81, 3.19, 24.8
+     - 12.77, 1.50, 3.08, 28.2
+     - 11.49, 2.05, 3.27, 22.8
+   * - ss_hot
+     - 12.03, 2.24, 4.60, 33.0
+     - 12.61, 1.88, 4.48, 38.4
+     - 11.37, 2.59, 4.76, 29.0
+     - 12.13, 2.19, 4.58, 33.7
+   * - ff_cold
+     - 12.34, 0.91, 3.30, 50.7
+     - 11.92, 0.80, 3.24, 42.4
+     - 12.61, 0.99, 3.35, 57.6
+     - 12.22, 0.88, 3.28, 48.1
+   * - ff_hot
+     - 10.25, 0.68, 4.52, 53.1
+     - 10.60, 0.58, 4.46, 60.0
+     - 10.50, 0.61, 4.47, 57.9
+     - 10.82, 0.56, 4.42, 65.6
+   * - ss_low_1v62_hot
+     - 9.96, 1.24, 5.11, 33.6
+     - 10.40, 0.99, 4.96, 39.0
+     - 10.31, 1.05, 5.00, 37.5
+     - 10.53, 0.84, 4.92, 43.7
+   * - ff_high_1v62_cold
+     - 14.09, 0.99, 2.81, 36.7
+     - 13.65, 0.85, 2.82, 30.1
+     - 13.91, 0.93, 2.81, 33.8
+     - 13.40, 0.88, 2.84, 27.7
+   * - ff_high_1v62_hot
+     - 11.26, 1.45, 4.25, 38.2
+     - 11.63, 1.29, 4.16, 43.7
+     - 10.88, 1.60, 4.36, 34.0
+     - 11.31, 1.43, 4.24, 38.8
+   * - ff_high_1v98_cold
+     - 15.02, 1.66, 2.88, 49.3
+     - 14.57, 1.43, 2.82, 41.2
+     - 14.84, 1.56, 2.85, 45.7
+     - 14.37, 1.34, 2.81, 38.2
+   * - ff_low_1v62_hot
+     - 9.09, 0.94, 4.71, 39.2
+     - 9.43, 0.83, 4.61, 44.9
+     - 9.34, 0.86, 4.64, 43.2
+     - 9.60, 0.75, 4.55, 49.5
+   * - ss_low_1v62_cold
+     - 10.74, 0.65, 3.43, 31.4
+     - 9.83, 0.98, 3.61, 25.3
+     - 11.14, 0.67, 3.34, 36.8
+     - 10.50, 0.74, 3.48, 29.5
+   * - ss_low_1v98_cold
+     - 11.32, 0.73, 3.35, 40.2
+     - 10.45, 0.82, 3.48, 32.9
+     - 11.69, 0.80, 3.29, 46.5
+     - 11.16, 0.70, 3.38, 38.0
+   * - ss_low_1v98_hot
+     - 10.84, 1.03, 4.94, 42.9
+     - 11.45, 0.81, 4.81, 49.4
+     - 11.30, 0.86, 4.84, 47.6
+     - 11.82, 0.78, 4.72, 54.8
+   * - ff_high_1v98_hot
+     - 12.66, 1.15, 4.06, 51.7
+     - 13.07, 1.01, 4.00, 58.5
+     - 12.27, 1.29, 4.12, 46.4
+     - 12.71, 1.13, 4.05, 52.4
+
+No law meets every row. PTAT and PTAT/R lift the hot crossings with low
+resistors by 0.3 to 0.5 dB of gain and take the NF at ss_low_1v62_hot under
+5 dB, but they cost 0.9 to 1.7 dB of gain and 0.5 to 0.7 dB of flatness at
+the cold corners (9.83 dB at ss_low_1v62_cold under PTAT). 1/R costs
+0.35 dB of flatness at ss_hot and lifts the least gain by 0.25 dB where it
+is short. The constant law was kept: the gain and NF at the hot low-resistor
+crossings and the flatness at ss_hot rest on the bandwidth of the drawn core
+(Section 9.4), which a current law cannot give back.

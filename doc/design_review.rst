@@ -283,3 +283,210 @@ circuit (schematic). The findings are given in the following table.
      - low
      - Corrected in the design notes.
      - design notes
+
+4. Review of the Drawn Core
+===========================
+
+The drawn core, its bias and the model were read and run on a clean clone.
+Figures are extracted unless they say schematic, from ``signoff sim`` at the
+corners named, on the committed circuit or on a scratch copy where the case
+says what was changed. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The drawn core lost its bandwidth. At ss_hot the gain at 2.5 GHz lay
+       2.4 dB under its peak and at 0.5 GHz 1.0 dB under (flatness
+       2.38 dB). The extraction added per side 25 fF from x to vss and
+       16 fF to the input, 33 fF from y to vss and 16 fF to the cascode
+       node, and 127 fF from the output to the rails (72 fF to vdd, 29 fF
+       of it M3's p-well). Long metal3 trunks carried x, y and the
+       outputs, and the bottom plates of Cx and Cy sat on x and y, the
+       resistive nodes that set the poles.
+     - high
+     - FIX_E1
+     - row gain_flatness on the extracted core at every corner; the node
+       table of the design notes, Section 9.4
+   * - E2
+     - The bias followed the supply. From 1.62 to 1.98 V at fixed process
+       and temperature the supply current rose 19 % at tt and 16 % at
+       ss_hot, and the gain at 1.8 GHz 1.15 and 1.35 dB. The PMOS copies
+       sat up to 0.35 V off the master's Vsd, and the 1.98 V crossings
+       burned 44 to 52 mW.
+     - high
+     - FIX_E2
+     - bias bench at 1.62, 1.8 and 1.98 V at tt, ss_hot and ff_cold
+       (design notes, Section 12); row power
+   * - E3
+     - The main path's IIP3 with PD off spans -12.6 to +1.3 dBm over the
+       corners and crossings, following the gain at 1.8 GHz and the sink's
+       inversion level near its third-order zero, so no PD of 6 dB or less
+       of lift closes it.
+     - high
+     - Not fixed here. The narrower gain spread that the bias and
+       bandwidth changes leave is the first step; the main path's
+       linearity comes next.
+     - rows iip3 and pd_lift_corners, printed and pending
+   * - E4
+     - The PD lift at tt was 5.63 dB on the schematic and 2.22 dB
+       extracted. Wider or crossed PD drains, PD gates fed from x, larger
+       gate-bias resistors and a larger board DC block were tried and did
+       not lift it; about 0.2 ns more delay in the PD loop than in the main
+       path's IM3 path would explain the 23 degrees between the two IM3
+       lines.
+     - high
+     - Not fixed here. The floorplan now keeps the PD loop's wiring short;
+       the PD's alignment with the main path comes next.
+     - row pd_lift, printed and pending
+   * - E5
+     - CI took 97 minutes on 8 cores (368 core-minutes). The model bench
+       took 14 minutes a corner at ten corners, and the model's planted
+       fault, which reran it at ten corners, ended in a time-out that its
+       pending row hid.
+     - high
+     - FIX_E5
+     - CI wall time on 8 and on 2 cores, in the README
+   * - E6
+     - The model's IIP3 agreement was by construction, because its
+       third-order terms are fitted at the level and corner that set the
+       transistors' figure.
+     - medium
+     - Not fixed here. An own row on a test the model was not fitted on
+       comes with the post-distortion work.
+     - row model_iip3 (arithmetic only)
+   * - E7
+     - A master current that scales as 1/R buys little gain: 2.2 times the
+       reference moved the least gain by 1.2 to 1.6 dB.
+     - medium
+     - FIX_E7
+     - design notes, Section 12.2
+   * - E8
+     - Power was 39.07 mW at tt, 0.93 mW under its limit.
+     - medium
+     - FIX_E8
+     - row power
+
+5. Review of the Supply-Independent Bias Change
+===============================================
+
+The plan for supply-independent stage currents was reviewed before it was
+built, by working concrete cases at the worst corners on a scratch build of
+the plan (schematic, and the extracted core with the plan's bias and a CG
+cascode inserted by hand). The plan had PMOS copies under wide-swing
+cascodes of L = 0.35 um, a cascoded NMOS copy feeding the master, a
+cascoded CG pair in the core whose replica sits under a cascode finger, a
+CD replica whose follower finger matches M3's current density, a cascoded
+PTAT cell, single-finger replicas and a constant main-path law. The
+findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B-R1
+     - With the PTAT cell's mirror cascoded and its cascode bias made from
+       the PTAT current, nothing pulls that bias down and the cell never
+       starts: in the function bench vbpd ends 633 mV (tt) to 684 mV
+       (ss_cold) from its operating point. The operating point finds the
+       running state, so no operating-point bench sees it.
+     - high
+     - FIX_BR1
+     - own row pd_bias_start at every corner
+   * - B-R2
+     - Single-finger replicas halve the current that slews each bias
+       node's gate network: the spur reads -30.9 dBc at ss_cold and
+       -32.0 dBc at ss_hot, because the gain is still rising in the window.
+     - high
+     - Replicas stay two unit fingers (-43.2 dBc), and the saving of
+       0.45 mA is given up.
+     - own row spur at every corner
+   * - B-R3
+     - A cascode bias held at vdd while en is low is pulled down only by
+       a 16.7 uA branch against 36 cascode gates, still 0.64 V high 5 ns
+       after en at ss_cold.
+     - medium
+     - FIX_BR3
+     - own row spur; function bench
+   * - B-R4
+     - L = 0.35 um cascodes leave the copies 3.8 to 4.0 % above the master
+       over the supply, with the main devices near triode at 0.2 V, and
+       the CG and CS stages 5.6 to 9.5 %.
+     - high
+     - FIX_BR4
+     - bias bench at 1.62, 1.8 and 1.98 V (design notes, Section 12.3)
+   * - B-R5
+     - A CD replica follower with its gate at the level copy and its drain
+       on vbcd is in triode at 1.98 V for any width, so the sink rises
+       10.5 % (tt) and 15.8 % (ff_cold) while the replica shows 3.8 %.
+       Whole fingers cannot match M3's current density either.
+     - high
+     - Not built. The follower replica needs its drain on vdd, as M3's is,
+       which needs a small loop to set vbcd.
+     - bias bench, core sink current (design notes, Section 12.3)
+   * - B-R6
+     - M5's drains sit on x, which moves by the whole supply step, so the
+       PD current rises 11 to 14 % from its own drain voltage; the PTAT
+       cell adds 7 % from its NMOS pair's drain.
+     - high
+     - FIX_BR6
+     - bias bench, core PD current
+   * - B-R7
+     - The bias bench read CS, CD and PD from the replicas, which moved
+       4.1, 3.8 and 11.1 % while the core devices moved 6.2, 10.5 and
+       21.8 % (today 19.3 % for the sink and 16.3 % for the PD).
+     - medium
+     - FIX_BR7
+     - bias bench
+   * - B-R8
+     - With supply-independent currents the least gain at ff_hot falls to
+       9.93 dB (10.37 dB today), because today's margin there comes from
+       the supply slope. The plan's tt targets were replica readings, so
+       it also cut the sink's real current by 8 %.
+     - high
+     - FIX_BR8
+     - row gain at ff_hot
+   * - B-R9
+     - The current-law sweep scaled every stage by the CS supply ratio, so
+       it kept the CG, sink and PD slopes and overstated the gain at
+       1.98 V.
+     - medium
+     - FIX_BR9
+     - design notes, Section 12.2
+   * - B-R10
+     - A CG cascode costs 0.15 to 0.27 dB of NF (5.03 dB at
+       ff_low_1v62_hot with 80 fF on its new node) and 0.14 to 0.20 dB of
+       flatness at ss_low_1v62_hot.
+     - medium
+     - Not built; the CG cascode waits for a retune of the cancellation
+       ratio with the redrawn core.
+     - rows noise_figure and gain_flatness
+   * - B-R11
+     - A cascoded copy against a diode reference leaves the master at 87.6
+       to 92.4 uA in place of 100 uA, a 5.4 % corner spread.
+     - low
+     - FIX_BR11
+     - bias bench
+   * - B-R12
+     - A PMOS copy cannot feed a PMOS diode to vdd, so the cascode bias
+       branch needs an NMOS sink.
+     - low
+     - FIX_BR12
+     - lna_bias
+   * - B-R13
+     - The function bench runs about half again as long on the cascoded
+       bias (ss_cold, 26.5 s against 39 to 43 s of CPU).
+     - low
+     - FIX_BR13
+     - CI time in the README
