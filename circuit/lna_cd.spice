@@ -20,8 +20,9 @@ XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.15  nf=20
 * The follower gate is AC-coupled from x and held at 0.8 vdd, so that the
 * output level no longer follows the R1 drop and stays above 0.5 V at ss_cold.
 * 0.8 pF is ten times the bootstrapped gate; 4 kohm gives 3 ns.
-XCxp   gate3p  xp      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-XCxn   gate3n  xn      sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+* The bottom plates are on the gate side, so x carries no plate of its own.
+XCxp   xp      gate3p  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+XCxn   xn      gate3n  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 XRxp   level   gate3p  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 XRxn   level   gate3n  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 * The divider is four times wider than the replica's copy, because x's
@@ -48,8 +49,9 @@ XM4n  outn  gate4n  vss  vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
 * 2.6 pF keeps the divider onto the sink gate above 0.9 at 2.5 GHz, where
 * the neutralised gate load rises. 1.2 kohm gives 3 ns: with 2.5 kohm the
 * sink current was still rising at the end of the function bench at ss.
-XCyp  gate4p  yp     sky130_fd_pr__cap_mim_m3_1  w=36  l=36
-XCyn  gate4n  yn     sky130_fd_pr__cap_mim_m3_1  w=36  l=36
+* Bottom plates on the sink gates, which are loaded far more than y.
+XCyp  yp     gate4p  sky130_fd_pr__cap_mim_m3_1  w=36  l=36
+XCyn  yn     gate4n  sky130_fd_pr__cap_mim_m3_1  w=36  l=36
 XRbp  vbcd   gate4p  vss  sky130_fd_pr__res_high_po  w=1  l=3.2
 XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=3.2
 

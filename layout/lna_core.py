@@ -58,13 +58,15 @@ CUTS = {
 # ----------------------------------------------------------------------------
 # Device rules
 # ----------------------------------------------------------------------------
-SOURCE_DRAIN = 0.45     # contacted diffusion between gates
+SOURCE_DRAIN = 0.29     # contacted diffusion between gates
+BAR_BREAK    = 0.45     # diffusion where two gate bars meet
 ISLAND_GAP   = 0.35     # diffusion break
 ENDCAP       = 0.13     # poly past diffusion
 HEAD_GAP     = 0.40     # diffusion to gate contact bar
 HEAD         = 0.37     # gate contact bar height
 RING         = 0.41     # tap ring width
-RING_MARGIN  = 0.50     # device to tap ring
+RING_MARGIN  = 0.35     # device to tap ring
+WELL_MARGIN  = 0.30     # tap ring to n-well
 IMPLANT      = 0.125    # implant past diffusion or tap
 RES_HEAD     = 2.16     # poly resistor contact head
 RES_SLOT     = 0.19
@@ -197,10 +199,11 @@ def mos_row(canvas, x0, y0, width, length, islands, sides, busses, lvt=False, ri
     for island in islands:
         start = x
         dummy = len(set(island)) == 1
+        widths = stripe_widths(island, sides)
         for position, net in enumerate(island):
             if position % 2 == 0:
-                row.stripes.append((x, x + SOURCE_DRAIN, net))
-                x += SOURCE_DRAIN
+                row.stripes.append((x, x + widths[position // 2], net))
+                x += widths[position // 2]
             else:
                 row.gates.append((x, x + length, net))
                 x += length
@@ -258,7 +261,7 @@ def mos_row(canvas, x0, y0, width, length, islands, sides, busses, lvt=False, ri
         tie = [d for d in dummies if d[0] <= x1 and x2 <= d[1] and d[2] == net]
         if tie:
             start, end, _ = tie[0]
-            lx1, lx2 = start + SOURCE_DRAIN / 2 - 0.085, end - SOURCE_DRAIN / 2 + 0.085
+            lx1, lx2 = start + BAR_BREAK / 2 - 0.085, end - BAR_BREAK / 2 + 0.085
             canvas.rect("li", lx1, by1, lx2, by2)
             for sx1, sx2, _ in row.stripes:
                 if start <= sx1 and sx2 <= end:
@@ -316,11 +319,11 @@ def tap_ring(canvas, x1, y1, x2, y2, kind):
     return (ox1, oy1, ox2, oy2)
 
 
-def deep_well(canvas, x1, y1, x2, y2, bars):
-    """Deep n-well with its n-well ring and splitting bars, n-tapped on the ring.
+def quad_well(canvas, x1, y1, x2, y2, bar_x, bar_y):
+    """Deep n-well split by an n-well cross into four p-wells.
 
-    bars: x of the left edge of each 0.84 um n-well bar. Returns the p-well
-    boxes, left to right.
+    Returns the p-well boxes as {(column, row): box}, column and row 0 at
+    the lower left.
     """
     canvas.rect("dnwell", x1, y1, x2, y2)
     outer = (x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
@@ -329,12 +332,14 @@ def deep_well(canvas, x1, y1, x2, y2, bars):
     canvas.rect("nwell", outer[0], inner[3], outer[2], outer[3])
     canvas.rect("nwell", outer[0], inner[1], inner[0], inner[3])
     canvas.rect("nwell", inner[2], inner[1], outer[2], inner[3])
-    for bar in bars:
-        canvas.rect("nwell", bar, inner[1], bar + 0.84, inner[3])
+    canvas.rect("nwell", bar_x - 0.42, inner[1], bar_x + 0.42, inner[3])
+    canvas.rect("nwell", inner[0], bar_y - 0.42, inner[2], bar_y + 0.42)
     centre = 0.315 - RING / 2
     tap_ring(canvas, x1 + centre + RING, y1 + centre + RING, x2 - centre - RING, y2 - centre - RING, "n")
-    edges = [inner[0]] + sum([[bar, bar + 0.84] for bar in bars], []) + [inner[2]]
-    return [(edges[2 * i], inner[1], edges[2 * i + 1], inner[3]) for i in range(len(bars) + 1)]
+    columns = [(inner[0], bar_x - 0.42), (bar_x + 0.42, inner[2])]
+    rows = [(inner[1], bar_y - 0.42), (bar_y + 0.42, inner[3])]
+    return {(c, r): (columns[c][0], rows[r][0], columns[c][1], rows[r][1])
+            for c in range(2) for r in range(2)}
 
 
 # ----------------------------------------------------------------------------
@@ -441,42 +446,71 @@ def interleaved(fingers, first, second, dummy):
     return islands + [[dummy] * 3]
 
 
-def row_width(islands, length):
-    stripes = sum((len(island) + 1) // 2 for island in islands)
+def stripe_widths(island, sides):
+    """Stripe widths of an island, wider where two separate gate bars meet."""
+    dummy = len(set(island)) == 1
+    widths = []
+    for position in range(0, len(island), 2):
+        left = island[position - 1] if position > 0 else None
+        right = island[position + 1] if position + 1 < len(island) else None
+        meet = dummy or (left and right and left != right
+                         and bar_sides(sides, left) & bar_sides(sides, right))
+        widths.append(BAR_BREAK if meet else SOURCE_DRAIN)
+    return widths
+
+
+def bar_sides(sides, net):
+    side = sides.get(net, "bottom")
+    return {"top", "bottom"} if side == "both" else {side}
+
+
+def row_width(islands, length, sides):
+    stripes = sum(sum(stripe_widths(island, sides)) for island in islands)
     gates = sum(len(island) // 2 for island in islands)
-    return stripes * SOURCE_DRAIN + gates * length + (len(islands) - 1) * ISLAND_GAP
+    return stripes + gates * length + (len(islands) - 1) * ISLAND_GAP
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The p half is drawn at negative x and mirrored for the n half. Pairs sit
-# across the axis. Each net of a half has one vertical metal3 trunk in the
-# band between the device column and the capacitor column; rows reach it on
-# metal2 and capacitors on metal4.
-CENTRE      = 32.0
+# The p half is drawn at negative x and mirrored for the n half. The pairs
+# sit across the axis in signal order, from the bottom: M1, R1, the PD pair,
+# the followers' quad, the sinks, Cy, R2, the cascodes and M2. Cx, Cp and Cn
+# sit beside the rows that they join, and each signal node (x, y, the
+# follower and sink gates, the outputs, the PD gates) is wired by
+# coordinates over its own rows. Supplies, bias, the CG gate, the inputs and
+# the CS gates reach metal3 trunks beyond the signal area, and Ccs, Cg and
+# the bias capacitors stand in an outer column.
+CENTRE      = 41.0      # half width of the signal area
 TRUNK_FIRST = CENTRE + 1.5
 TRUNK_PITCH = 1.5
 TRUNK_WIDTH = 0.6
-TRUNKS      = ["out", "x", "y", "gate4", "gate3", "mid", "gatecs", "in", "gate", "bias", "vss", "vdd"]
+TRUNKS      = ["in", "gatecs", "gate", "level", "casc", "vss", "vdd"]
 CAP_EDGE    = TRUNK_FIRST + TRUNK_PITCH * (len(TRUNKS) - 1) + TRUNK_WIDTH / 2 + 2.0
 CAP_GAP     = 1.62      # bottom plate to bottom plate
-BAND_LOW    = (0.2, 0.9)    # metal2 bands inside a resistor head
-BAND_HIGH   = (1.3, 2.0)
+CAP_SPACE   = 1.48      # capm to capm
+CAPM_METAL3 = 1.34      # capm to unrelated metal3
+SIDE_CAP    = 15.6      # inner capm edge of Cx and Cn
+CY_GAP      = 3.0       # capm to capm across the axis; yp to yn counts twice
+CORRIDOR    = 12.6      # metal4 output corridor beside the quad
+SPINE_WIDTH = 0.4
+X_SPINE     = 3.6       # x spines, clear of the PD gate landings
+Y_SPINE     = 7.6       # y spines, over both R2 bands and the cascodes' y stripes
+BAND_LOW    = (0.2, 0.8)    # metal2 bands inside a resistor head
+BAND_HIGH   = (1.4, 2.0)
 SIGN        = {"p": -1, "n": 1}
+OTHER       = {"p": "n", "n": "p"}
 
 
 def trunk_name(net):
     """Trunk slot of a layout net; a half's nets end in p or n."""
-    common = {"gate": "gate", "vss": "vss", "vdd": "vdd", "casc": "bias", "level": "bias"}
-    if net in common:
-        return common[net]
-    base = net[:-1]
-    return {"gatecs": "gatecs", "in": "in"}.get(base, base)
+    if net in ("gate", "vss", "vdd", "casc", "level"):
+        return net
+    return net[:-1]
 
 
 class Router:
-    """Trunks and the horizontal links into them."""
+    """Trunks of the non-critical nets and the horizontal links into them."""
 
     def __init__(self, canvas):
         self.canvas = canvas
@@ -529,6 +563,34 @@ class Router:
         return x - TRUNK_WIDTH / 2, min(ys), x + TRUNK_WIDTH / 2, max(ys)
 
 
+class Spines:
+    """Short metal3 verticals that join a signal node's rows, one a net."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.points = {}
+
+    def land(self, net, x, y):
+        """A metal2 to metal3 via onto the net's spine at (x, y)."""
+        spine_x, ys = self.points.setdefault(net, (snap(x), []))
+        if abs(spine_x - snap(x)) > GRID / 2:
+            raise ValueError(f"{net} spine at {spine_x}, not {x}")
+        ys.append(y)
+        self.canvas.via(x, y, "met2", "met3", SPINE_WIDTH, SPINE_WIDTH)
+
+    def rise(self, net, y, high="met4"):
+        """A via from the spine up to high at y; returns the spine's x."""
+        x = self.points[net][0]
+        self.points[net][1].append(y)
+        self.canvas.via(x, y, "met3", high)
+        return x
+
+    def finish(self):
+        for x, ys in self.points.values():
+            self.canvas.rect("met3", x - SPINE_WIDTH / 2, min(ys) - SPINE_WIDTH / 2,
+                             x + SPINE_WIDTH / 2, max(ys) + SPINE_WIDTH / 2)
+
+
 def bands(width, count, bottom=0.3, gap=0.4):
     """Metal2 strap bands over a row of the given finger width."""
     top = width - 0.1
@@ -577,6 +639,14 @@ def strap_out(router, row, net, side, band, y0):
     centres = row.stripes_of(net)
     x_from = min(centres) if side == "p" else max(centres)
     router.link(net, side, y0 + band[0], y0 + band[1], x_from)
+
+
+def strap_to(canvas, row, net, band, y0, x):
+    """Metal2 strap of one net carried on to x, beyond its stripes if need be."""
+    centres = row.stripes_of(net)
+    x1, x2 = min(centres + [x]) - 0.16, max(centres + [x]) + 0.16
+    canvas.rect("met2", x1, y0 + band[0], x2, y0 + band[1])
+    return y0 + (band[0] + band[1]) / 2
 
 
 def bar_out(canvas, router, row, net, side, bar_side, trunk_net=None):
@@ -671,52 +741,53 @@ def bias_resistor(canvas, x, bar, device, side, shift=0.0):
     return centre, landing_y
 
 
-def load_pair(canvas, router, y, width, length, nets, near):
+def load_pair(canvas, router, y, width, length):
     """Four load resistors, p n p n between dummies, on one cover.
 
     The two p resistors are in parallel, and so are the two n ones. Their
-    heads on the near side go to nets (p, n), the far heads to vdd.
-    Returns the top of the cover.
+    bottom heads are the signal node, p on the low band and n on the high
+    band; the top heads go to vdd. Returns the top of the cover and the
+    signal landings {side: (x, y)} over heads 1 and 4.
     """
     x_first = -(6 * width + 5 * RES_SPACE) / 2
     heads = resistor_pair_group(canvas, x_first, y + RES_COVER, width, length, 6)
-    close = [h[0] if near == "bottom" else h[1] for h in heads]
-    far = [h[1] if near == "bottom" else h[0] for h in heads]
+    close = [h[0] for h in heads]
+    far = [h[1] for h in heads]
     canvas.rect("met1", far[1][0], far[1][1], far[4][2], far[4][3])
     for index, side in ((1, "p"), (4, "n")):
-        head_via(canvas, far[index], BAND_LOW)
-        router.link("vdd", side, far[index][1] + BAND_LOW[0], far[index][1] + BAND_LOW[1],
+        head_via(canvas, far[index], BAND_HIGH)
+        router.link("vdd", side, far[index][1] + BAND_HIGH[0], far[index][1] + BAND_HIGH[1],
                     head_centre(far[index]))
-    for first, second, net, side, band in ((1, 3, nets[0], "p", BAND_LOW), (2, 4, nets[1], "n", BAND_HIGH)):
+    landings = {}
+    for first, second, side, band, end in ((1, 3, "p", BAND_LOW, 1), (2, 4, "n", BAND_HIGH, 4)):
         head_via(canvas, close[first], band)
         head_via(canvas, close[second], band)
-        ends = (head_centre(close[first]), head_centre(close[second]))
-        router.link(net, side, close[first][1] + band[0], close[first][1] + band[1],
-                    max(ends) if side == "p" else min(ends))
+        y1 = close[first][1]
+        canvas.rect("met2", head_centre(close[first]) - 0.25, y1 + band[0],
+                    head_centre(close[second]) + 0.25, y1 + band[1])
+        landings[side] = (head_centre(close[end]), y1 + (band[0] + band[1]) / 2)
     for index, side, band in ((0, "p", BAND_HIGH), (5, "n", BAND_LOW)):
         dummy_short(canvas, heads[index])
-        head_via(canvas, close[index], band)
-        router.link("vss", side, close[index][1] + band[0], close[index][1] + band[1],
-                    head_centre(close[index]))
-    return heads[0][1][3] + RES_COVER
+        head_via(canvas, far[index], BAND_LOW)
+        router.link("vss", side, far[index][1] + BAND_LOW[0], far[index][1] + BAND_LOW[1],
+                    head_centre(far[index]))
+    return heads[0][1][3] + RES_COVER, landings
 
 
-def shared_gate_row(canvas, router, device, y, gate, bars, first, second, strap_order):
-    """Interleaved pair on one gate net, its signal straps out to the trunks."""
+def shared_gate_row(canvas, device, y, gate, bars, first, second, strap_order):
+    """Interleaved pair on one gate net; returns the row, its straps and y0."""
     width, fingers = finger(device)
     length = device["l"]
     islands = interleaved(fingers, (first[0], gate, first[1]), (second[0], gate, second[1]), "vss")
-    x0 = -row_width(islands, length) / 2
+    x0 = -row_width(islands, length, {gate: bars}) / 2
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
     straps = dict(zip(strap_order, spread_bands(width, [SIGNAL_STRAP] * 4)))
     row = mos_row(canvas, x0, y0, width, length, islands, {gate: bars},
                   [(net, *band) for net, band in straps.items()])
-    for net, band in straps.items():
-        strap_out(router, row, net, net[-1], band, y0)
-    return row
+    return row, straps, y0
 
 
-def source_pair_row(canvas, router, device, y0, first, second, strap_nets, strap_bands):
+def source_pair_row(canvas, router, device, y0, first, second, strap_nets, strap_bands, corners):
     """Interdigitated pair with sources on vss; first and second are (gate, drain).
 
     The first gate's bar is on top and the second's below; strap_nets gives
@@ -725,24 +796,24 @@ def source_pair_row(canvas, router, device, y0, first, second, strap_nets, strap
     width, fingers = finger(device)
     length = device["l"]
     islands = interdigitated(fingers, "vss", first, second)
-    x0 = -row_width(islands, length) / 2
+    x0 = -row_width(islands, length, {first[0]: "top", second[0]: "bottom"}) / 2
     straps = dict(zip(strap_nets, strap_bands))
     row = mos_row(canvas, x0, y0, width, length, islands, {first[0]: "top", second[0]: "bottom"},
                   [(net, *band) for net, band in straps.items()])
-    for drain in (first[1], second[1]):
-        strap_out(router, row, drain, drain[-1], straps[drain], y0)
     bus_ties(canvas, row, straps["vss"], y0)
-    ring_tie(canvas, router, row, "vss")
-    return row
+    ring_tie(canvas, router, row, "vss", corners)
+    return row, straps
 
 
 # ----------------------------------------------------------------------------
 # Common-gate pair
 # ----------------------------------------------------------------------------
-def draw_cg(canvas, router, block, y):
+def draw_cg(canvas, router, spines, block, y):
     """M1 pair, its gate resistor and the R1 loads; returns the top."""
-    row = shared_gate_row(canvas, router, block["XM1p"], y, "gate", "both",
-                          ("inp", "xp"), ("inn", "xn"), ["xp", "inp", "inn", "xn"])
+    row, straps, y0 = shared_gate_row(canvas, block["XM1p"], y, "gate", "both",
+                                      ("inp", "xp"), ("inn", "xn"), ["inp", "inn", "xn", "xp"])
+    strap_out(router, row, "inp", "p", straps["inp"], y0)
+    strap_out(router, row, "inn", "n", straps["inn"], y0)
     for side in ("p", "n"):
         for bar_side in ("top", "bottom"):
             bar_out(canvas, router, row, "gate", side, bar_side)
@@ -753,31 +824,42 @@ def draw_cg(canvas, router, block, y):
     rg = block["XRg"]
     head_top = gate_high + 0.7
     rg_y = head_top - 2 * RES_HEAD - rg["l"]
-    rg_x = -CENTRE + 6.0
+    rg_x = row.box[0] - 6.0
     heads = resistor_pair_group(canvas, rg_x, rg_y, rg["w"], rg["l"], 1)[0]
     canvas.via(rg_x + rg["w"] / 2, (gate_low + gate_high) / 2, "met1", "met2", 0.5, gate_high - gate_low)
     canvas.pin("met1", "vbcg", *heads[0])
 
-    # R1 loads, each drawn as two parallel halves so that the pair interleaves
+    # R1 loads over the drains, each drawn as two parallel halves so that
+    # the pair interleaves; the x spines drop from heads 1 and 4
     r1 = block["XR1p"]
-    return load_pair(canvas, router, row.box[3] + 1.3, snap(r1["w"] / 2), r1["l"], ("xp", "xn"), "bottom")
+    top, landings = load_pair(canvas, router, row.box[3] + 1.3, snap(r1["w"] / 2), r1["l"])
+    for side in ("p", "n"):
+        x = SIGN[side] * X_SPINE
+        spines.land("x" + side, x, landings[side][1])
+        spines.land("x" + side, x, strap_to(canvas, row, "x" + side, straps["x" + side], y0, x))
+    return top
 
 
 # ----------------------------------------------------------------------------
 # Post-distortion pair
 # ----------------------------------------------------------------------------
-def draw_pd(canvas, router, block, y):
-    """M5 pair with its gate coupling, shunt and bias; returns the top."""
+def draw_pd(canvas, router, spines, block, y):
+    """M5 pair with its gate coupling, shunt and bias; returns the caps' top."""
     width, _ = finger(block["XM5p"])
     coupling, shunt = block["XCp"], block["XCsp"]
     half = max(coupling["l"] / 2 + MIM_PLATE, width / 2 + HEAD_GAP + HEAD + RING_MARGIN + RING) + 0.5
     centre = y + half
     y0 = centre - width / 2
-    row = source_pair_row(canvas, router, block["XM5p"], y0, ("pdgatep", "xn"), ("pdgaten", "xp"),
-                          ["xn", "vss", "xp"], bands(width, 3))
+    row, straps = source_pair_row(canvas, router, block["XM5p"], y0, ("pdgatep", "xn"), ("pdgaten", "xp"),
+                                  ["xn", "vss", "xp"], bands(width, 3), ("bottom", "bottom"))
+
+    # Drains on the opposite side's x spine
+    for side in ("p", "n"):
+        x = spines.points["x" + side][0]
+        spines.land("x" + side, x, strap_to(canvas, row, "x" + side, straps["x" + side], y0, x))
 
     landings = []
-    for side, gate, out in (("p", "pdgatep", "outp"), ("n", "pdgaten", "outn")):
+    for side, gate in (("p", "pdgatep"), ("n", "pdgaten")):
         sign = SIGN[side]
         flip = (lambda v: v) if side == "p" else (lambda v: 2 * centre - v)
         bar = row.bar(gate, "top" if side == "p" else "bottom")
@@ -793,9 +875,6 @@ def draw_pd(canvas, router, block, y):
         landing = sign * (inner - MIM_PLATE - 1.6)
         canvas.via(landing, (bar[1] + bar[3]) / 2, "met2", "met4", 0.6, 0.72)
         canvas.rect("met4", landing - sign * 0.3, bar[1] - 0.05, sign * (inner + 0.5), bar[3] + 0.05)
-        link_y = sorted((flip(centre + coupling["l"] / 2 - 1.5), flip(centre + coupling["l"] / 2 - 0.5)))
-        start = bottom_tab(canvas, sign * (inner + coupling["w"] + MIM_PLATE), sign, *link_y)
-        router.link(out, side, link_y[0], link_y[1], start, "met4")
 
         # Shunt capacitor beside it, on the far side of the gate bar's row
         sx_inner = inner + coupling["w"] + 1.48
@@ -816,156 +895,296 @@ def draw_pd(canvas, router, block, y):
         canvas.rect("met2", min(bar_x, bar_end), bar[1], max(bar_x, bar_end), bar[3])
         landings.append(bias_resistor(canvas, rx, bar_y, block["XRbp"], side))
 
+    # vbpd joins the two bias heads on metal5 below the band, clear of
+    # the coupling plates
     (xa, ya), (xb, yb) = landings
-    canvas.wire("met5", [(xa, ya), (xb, ya), (xb, yb)], 1.6)
+    low = centre - half - 0.3
+    canvas.wire("met5", [(xa, ya), (xa, low), (xb, low), (xb, yb)], 1.6)
     canvas.pin("met5", "vbpd", xa - 0.8, ya - 0.8, xa + 0.8, ya + 0.8)
-    return centre + half
+    inner = abs(row.box[0]) + 1.5
+    return {"top": centre + coupling["l"] / 2 + MIM_PLATE,
+            "plate": (inner, inner + coupling["w"] + 2 * MIM_PLATE)}
 
 
 # ----------------------------------------------------------------------------
 # Followers
 # ----------------------------------------------------------------------------
-def draw_followers(canvas, router, block, y):
-    """M3 pair in four p-wells p n p n of one deep n-well, and Rx; returns the top."""
+def draw_followers(canvas, router, spines, block, pd):
+    """M3 pair as a cross-coupled quad of p-wells in one deep n-well, Cx and Rx.
+
+    The p device sits in the lower left and upper right wells, the n device
+    in the other two, so that the pair is common-centroid. Each well's gate
+    bar faces the middle, where the two gate nets cross on metal2 and
+    metal3. Returns the top and the output landings for the sinks.
+    """
     width, fingers = finger(block["XM3p"])
     length = block["XM3p"]["l"]
-    rx = block["XRxp"]
-    overhang = max(0.0, 2 * RES_HEAD + rx["l"] - (width + HEAD_GAP + HEAD + 0.5)
-                   - (HEAD_GAP + HEAD + RING_MARGIN + RING + 0.5 + 1.03 + 0.4)) + 0.5
-    y += overhang
     per_well = fingers // 2
-    straps = dict(zip(["outp", "vdd", "outn"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP])))
+    cx, rx = block["XCxp"], block["XRxp"]
+    straps = dict(zip(["out", "vdd"], spread_bands(width, [SIGNAL_STRAP, 1.6])))
 
     def islands(out, gate):
         island = [out] + [gate, "vdd", gate, out] * (per_well // 2)
         return [[out] * 3, island, [out] * 3]
 
-    ring_width = row_width(islands("o", "g"), length) + 2 * (RING_MARGIN + RING)
+    ring_width = row_width(islands("o", "g"), length, {"g": "top"}) + 2 * (RING_MARGIN + RING)
     ring_height = width + 2 * (HEAD_GAP + HEAD + RING_MARGIN + RING)
-    well = ring_width + 2 * 0.5
-    total = 2 * 1.03 + 4 * well + 3 * 0.84
-    x1, y1 = -total / 2, y + 0.4
-    y2 = y1 + 2 * 1.03 + ring_height + 2 * 0.5
-    bars = [x1 + 1.03 + well + index * (well + 0.84) for index in range(3)]
-    wells = deep_well(canvas, x1, y1, -x1, y2, bars)
-    y0 = y1 + 1.03 + 0.5 + RING + RING_MARGIN + HEAD + HEAD_GAP
+    well_width, well_height = ring_width + 2 * WELL_MARGIN, ring_height + 2 * WELL_MARGIN
 
-    rows = []
-    for index, (wx1, _, wx2, _) in enumerate(wells):
-        out, gate = ("outp", "gate3p") if index % 2 == 0 else ("outn", "gate3n")
+    # Cx beside the quad, its top plate on x reached from the spine below the quad
+    cx_bottom = pd["top"] - MIM_PLATE + CAP_SPACE
+    link_y = cx_bottom + 0.5
+    x1 = -(1.03 + well_width + 0.42)
+    y1 = link_y + 0.8 + 0.4
+    y2 = y1 + 2 * 1.03 + 2 * well_height + 0.84
+    wells = quad_well(canvas, x1, y1, -x1, y2, 0.0, y1 + 1.03 + well_height + 0.42)
+    place = {(0, 0): ("p", "top"), (1, 1): ("p", "bottom"), (1, 0): ("n", "top"), (0, 1): ("n", "bottom")}
+    rows = {}
+    for key, (side, bar_side) in place.items():
+        wx1, wy1, wx2, wy2 = wells[key]
+        out, gate = "out" + side, "gate3" + side
         x0 = (wx1 + wx2) / 2 - (ring_width - 2 * (RING_MARGIN + RING)) / 2
-        row = mos_row(canvas, x0, y0, width, length, islands(out, gate),
-                      {gate: "top" if out == "outp" else "bottom"},
-                      [(out, *straps[out]), ("vdd", *straps["vdd"])], lvt=True)
-        bus_ties(canvas, row, straps[out], y0)
-        rows.append((out, gate, row))
+        y0 = wy1 + WELL_MARGIN + RING + RING_MARGIN + HEAD + HEAD_GAP
+        row = mos_row(canvas, x0, y0, width, length, islands(out, gate), {gate: bar_side},
+                      [(out, *straps["out"]), ("vdd", *straps["vdd"])], lvt=True)
+        bus_ties(canvas, row, straps["out"], y0)
+        rows[key] = (row, y0)
 
-    # Straps across the wells: each output to its own wells' rings and trunk
-    for out, side in (("outp", "p"), ("outn", "n")):
-        band = straps[out]
-        mine = [row for name, _, row in rows if name == out]
-        far = max(r.box[2] for r in mine) if side == "p" else min(r.box[0] for r in mine)
-        router.link(out, side, y0 + band[0], y0 + band[1], far)
-    band = straps["vdd"]
-    canvas.rect("met2", x1, y0 + band[0], -x1, y0 + band[1])
-    for side in ("p", "n"):
-        router.link("vdd", side, y0 + band[0], y0 + band[1], SIGN[side] * (-x1))
+    # vdd straps across each row of wells, tied to the n-tap ring
     ring_x = -x1 - 0.315
-    for x in (-ring_x, ring_x):
-        canvas.cuts("via", x - 0.075, y0 + band[0] + 0.085, x + 0.075, y0 + band[1] - 0.085, 0.15, 0.17)
+    for level in (0, 1):
+        y0 = rows[(0, level)][1]
+        band = straps["vdd"]
+        canvas.rect("met2", x1 + 0.1, y0 + band[0], -x1 - 0.1, y0 + band[1])
+        for x in (-ring_x, ring_x):
+            canvas.cuts("via", x - 0.075, y0 + band[0] + 0.085, x + 0.075, y0 + band[1] - 0.085, 0.15, 0.17)
+    vdd_y = rows[(0, 1)][1] + sum(straps["vdd"]) / 2
+    for side in ("p", "n"):
+        canvas.via(SIGN[side] * ring_x, vdd_y, "met1", "met2", RING, 1.2)
+        router.link("vdd", side, vdd_y - 0.6, vdd_y + 0.6, SIGN[side] * ring_x)
 
-    # Gate bars: the p wells' on top, the n wells' below
-    for gate, side, bar_side in (("gate3p", "p", "top"), ("gate3n", "n", "bottom")):
-        bars_of = [row.bar(gate, bar_side) for _, name, row in rows if name == gate]
-        for bx1, by1, bx2, by2 in bars_of:
-            canvas.via((bx1 + bx2) / 2, (by1 + by2) / 2, "met1", "met2", 0.32, by2 - by1)
-        by1, by2 = bars_of[0][1], bars_of[0][3]
-        far = max(b[0] for b in bars_of) + 0.16 if side == "p" else min(b[2] for b in bars_of) - 0.16
-        router.link(gate, side, by1, by2, far)
-        centres = [(b[0] + b[2]) / 2 for b in bars_of]
-        canvas.rect("met2", min(centres) - 0.16, by1, max(centres) + 0.16, by2)
+    # Gate nets cross in the middle: p on metal2, n on metal3
+    def bar_of(key):
+        side, bar_side = place[key]
+        return rows[key][0].bar("gate3" + side, bar_side)
 
-    # Gate resistors beside the well, level ends joined on metal5
-    landings = []
-    for gate, side, bar_side in (("gate3p", "p", "top"), ("gate3n", "n", "bottom")):
-        bar = [row.bar(gate, bar_side) for _, name, row in rows if name == gate][0]
-        x = SIGN[side] * (-x1 + 0.4 + 3.0)
-        x = x - rx["w"] if side == "p" else x
-        landings.append(bias_resistor(canvas, x, (bar[1], bar[3]), rx, side))
-    (xa, ya), (xb, yb) = landings
-    canvas.wire("met5", [(xa, ya), (xb, ya), (xb, yb)], 1.6)
-    router.link("level", "n", yb - 0.8, yb + 0.8, xb)
-    return y2 + 0.4 + overhang
+    for side, low_key, high_key, layer in (("p", (0, 0), (1, 1), "met2"), ("n", (1, 0), (0, 1), "met3")):
+        low, high = bar_of(low_key), bar_of(high_key)
+        sign = SIGN[side]
+        low_x = low[2] - 0.2 if side == "p" else low[0] + 0.2
+        high_x = high[0] + 0.2 if side == "p" else high[2] - 0.2
+        low_y, high_y = (low[1] + low[3]) / 2, (high[1] + high[3]) / 2
+        middle = -sign * 0.3
+        canvas.via(low_x, low_y, "met1", layer, 0.4, low[3] - low[1])
+        canvas.via(high_x, high_y, "met1", layer, 0.4, high[3] - high[1])
+        canvas.wire(layer, [(low_x, low_y), (middle, low_y), (middle, high_y), (high_x, high_y)], 0.3)
+
+    # Cx and Rx beside the quad; the bottom plate is the follower gate
+    landings = {}
+    for side, key in (("p", (0, 0)), ("n", (1, 0))):
+        sign = SIGN[side]
+        inner, outer = SIDE_CAP, SIDE_CAP + cx["w"]
+        mim(canvas, min(sign * inner, sign * outer), cx_bottom, cx["w"], cx["l"])
+        bar = bar_of(key)
+        bar_y = (bar[1] + bar[3]) / 2
+        end_x = bar[0] + 0.2 if side == "p" else bar[2] - 0.2
+        canvas.rect("met3", sign * (inner - MIM_PLATE), bar_y - 0.3, end_x - sign * 0.2, bar_y + 0.3)
+        canvas.via(end_x, bar_y, "met1", "met3", 0.4, bar[3] - bar[1])
+
+        # Top plate from the x spine, under the quad
+        spine_x = spines.rise("x" + side, link_y)
+        canvas.rect("met4", spine_x - sign * 0.2, link_y - 0.3, sign * (inner + 0.5), link_y + 0.3)
+
+        # Rx beyond the outer edge, its gate head level with the plate
+        rx_x = sign * (outer + MIM_PLATE + 0.7)
+        rx_x = rx_x - rx["w"] if side == "p" else rx_x
+        rx_y = cx_bottom + cx["l"] - (2 * RES_HEAD + rx["l"])
+        bottom, top = resistor_pair_group(canvas, rx_x, rx_y, rx["w"], rx["l"], 1)[0]
+        head_y = (top[1] + top[3]) / 2
+        plate_edge = sign * (outer + MIM_PLATE)
+        canvas.rect("met3", plate_edge, head_y - 0.3, rx_x + rx["w"] / 2, head_y + 0.3)
+        canvas.via(rx_x + rx["w"] / 2, head_y, "met1", "met3", 0.5, 0.6)
+        level_y = (bottom[1] + bottom[3]) / 2
+        canvas.via(rx_x + rx["w"] / 2, level_y, "met1", "met2", 0.5, 0.6)
+        router.link("level", side, level_y - 0.3, level_y + 0.3, rx_x + rx["w"] / 2)
+
+        # Output corridor from the lower well's ring up to the sinks
+        row = rows[key][0]
+        ring_edge = row.box[0] + RING / 2 if side == "p" else row.box[2] - RING / 2
+        corridor_y = rows[key][1] + sum(straps["out"]) / 2
+        canvas.via(ring_edge, corridor_y, "met2", "met4", RING, 0.6)
+        canvas.rect("met4", min(ring_edge, sign * CORRIDOR), corridor_y - 0.3,
+                    max(ring_edge, sign * CORRIDOR), corridor_y + 0.3)
+        landings["corridor" + side] = (sign * CORRIDOR, corridor_y)
+
+        # PD coupling plate below the lower well, joined to its ring
+        plate = pd["plate"]
+        tab_x = sign * (plate[0] + 1.5)
+        ring_bottom = row.box[1] + RING / 2
+        canvas.rect("met3", tab_x - 0.5, pd["top"] - 0.5, tab_x + 0.5, ring_bottom + 0.3)
+        canvas.via(tab_x, ring_bottom, "met1", "met3", 1.0, RING)
+
+    # Upper wells rise into the sinks' straps
+    for side, key in (("p", (1, 1)), ("n", (0, 1))):
+        row = rows[key][0]
+        x = (row.box[0] + row.box[2]) / 2
+        ring_top = row.box[3] - RING / 2
+        canvas.via(x, ring_top, "met1", "met3", 1.0, RING)
+        landings["upper" + side] = (x, ring_top)
+    return y2 + 0.4, landings
 
 
 # ----------------------------------------------------------------------------
-# Sinks
+# Sinks and neutralisation
 # ----------------------------------------------------------------------------
-def draw_sinks(canvas, router, block, y):
-    """M4 pair and its gate bias resistors; returns the top."""
+def draw_sinks(canvas, router, blocks, y, followers):
+    """M4 pair with Cn beside it; returns the row and the gate landings."""
+    block = blocks["lna_cd"]
     width, _ = finger(block["XM4p"])
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
-    row = source_pair_row(canvas, router, block["XM4p"], y0, ("gate4p", "outp"), ("gate4n", "outn"),
-                          ["outn", "vss", "outp"], spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP]))
+    row, straps = source_pair_row(canvas, router, block["XM4p"], y0, ("gate4p", "outp"), ("gate4n", "outn"),
+                                  ["outn", "vss", "outp"],
+                                  spread_bands(width, [SIGNAL_STRAP, 1.6, SIGNAL_STRAP]), ("top", "top"))
+
+    # Each output strap runs on to its corridor and to the other side's Cn
+    joint = row.box[2] + 0.6
+    out_y = {}
+    for side in ("p", "n"):
+        band = straps["out" + side]
+        strap_to(canvas, row, "out" + side, band, y0, SIGN[side] * CORRIDOR)
+        out_y[side] = strap_to(canvas, row, "out" + side, band, y0, -SIGN[side] * joint)
+
+    # Corridors and upper wells land on the straps. The n corridor passes
+    # the n gate bar's link on metal4, so it climbs the last part on metal2.
+    for side in ("p", "n"):
+        x, y_from = followers["corridor" + side]
+        if side == "p":
+            canvas.rect("met4", x - 0.3, y_from - 0.3, x + 0.3, out_y[side] + 0.3)
+            canvas.via(x, out_y[side], "met2", "met4", 0.6, 0.6)
+        else:
+            step = row.box[1] - 0.5
+            canvas.rect("met4", x - 0.3, y_from - 0.3, x + 0.3, step + 0.3)
+            canvas.via(x, step, "met2", "met4", 0.6, 0.6)
+            canvas.rect("met2", x - 0.3, step, x + 0.3, out_y[side] + 0.3)
+        x, y_from = followers["upper" + side]
+        canvas.rect("met3", x - 0.5, y_from, x + 0.5, out_y[side] + 0.3)
+        canvas.via(x, out_y[side], "met2", "met3", 1.0, 0.6)
+
+    # Cn beside the row: top plate on the own gate bar, bottom plate on the
+    # other output's strap end
+    cap = block["XCnp"]
+    cn_top = row.box[3] - 0.8
+    gates = {}
+    for side in ("p", "n"):
+        sign = SIGN[side]
+        gate = "gate4" + side
+        bar = row.bar(gate, "top" if side == "p" else "bottom")
+        bar_y = (bar[1] + bar[3]) / 2
+        end_x = bar[0] + 0.25 if side == "p" else bar[2] - 0.25
+        mim(canvas, min(sign * SIDE_CAP, sign * (SIDE_CAP + cap["w"])), cn_top - cap["l"], cap["w"], cap["l"])
+        canvas.via(end_x, bar_y, "met1", "met4", 0.6, bar[3] - bar[1])
+        canvas.rect("met4", end_x, bar_y - 0.3, sign * (SIDE_CAP + 0.5), bar_y + 0.3)
+        strap_y = out_y[OTHER[side]]
+        edge = sign * (SIDE_CAP - MIM_PLATE)
+        canvas.rect("met3", edge, strap_y - 0.3, sign * (joint - 0.2), strap_y + 0.3)
+        canvas.via(sign * joint, strap_y, "met2", "met3", 0.4, 0.6)
+        gates[side] = (bar, (cn_top - cap["l"], cn_top))
+    return row, gates
+
+
+# ----------------------------------------------------------------------------
+# Sink gate coupling
+# ----------------------------------------------------------------------------
+def draw_cy(canvas, block, row, gates):
+    """Cy pair across the axis above the sinks, with the sink gate bias.
+
+    The p bottom plate drops onto the p gate bar; the n gate bar lies below
+    the row, so the n plate reaches it through the n Cn's top plate, which
+    is the n gate. Returns the top of the plates.
+    """
+    cap, bias = block["XCyp"], block["XRbp"]
+    bottom = row.box[3] + 2.5 + MIM_PLATE
+    inner = CY_GAP / 2
     landings = []
-    for side, gate, bar_side in (("p", "gate4p", "top"), ("n", "gate4n", "bottom")):
-        bar = bar_out(canvas, router, row, gate, side, bar_side)
-        device = block["XRbp"]
-        rx = -CENTRE + 5.0 if side == "p" else CENTRE - 5.0 - device["w"]
-        landings.append(bias_resistor(canvas, rx, bar, device, side))
+    for side in ("p", "n"):
+        sign = SIGN[side]
+        mim(canvas, min(sign * inner, sign * (inner + cap["w"])), bottom, cap["w"], cap["l"])
+        bar, (_, cn_high) = gates[side]
+        if side == "p":
+            x = (bar[0] + bar[2]) / 2 - 4.0
+            canvas.rect("met3", x - 0.5, (bar[1] + bar[3]) / 2, x + 0.5, bottom)
+            canvas.via(x, (bar[1] + bar[3]) / 2, "met1", "met3", 1.0, bar[3] - bar[1])
+        else:
+            x = SIDE_CAP + block["XCnp"]["w"] + CAPM_METAL3 + 0.6
+            canvas.rect("met4", SIDE_CAP + block["XCnp"]["w"] - 0.5, cn_high - 2.0, x + 0.3, cn_high - 0.6)
+            canvas.via(x, cn_high - 1.3, "met3", "met4", 0.6, 1.4)
+            canvas.rect("met3", x - 0.3, cn_high - 2.0, x + 0.3, bottom)
+
+        # Sink gate bias resistor beyond the plate's outer edge, its bias
+        # head low enough for the vbcd bridge to pass under the plates
+        centre = sign * (inner + cap["w"] + CAPM_METAL3 + 0.85)
+        low_centre = row.box[3] + 1.0
+        rx_x = centre - bias["w"] / 2
+        low_head, high_head = resistor_pair_group(canvas, rx_x, low_centre - RES_HEAD / 2,
+                                                  bias["w"], bias["l"], 1)[0]
+        head_y = (high_head[1] + high_head[3]) / 2
+        canvas.rect("met3", sign * (inner + cap["w"] + MIM_PLATE), head_y - 0.3, centre, head_y + 0.3)
+        canvas.via(centre, head_y, "met1", "met3", 0.5, 0.6)
+        canvas.via(centre, low_centre, "met1", "met5", 1.6, 1.6)
+        landings.append((centre, low_centre))
+
+    # vbcd joins the two bias heads on metal5 between the sinks and Cy
     (xa, ya), (xb, yb) = landings
-    canvas.wire("met5", [(xa, ya), (xb, ya), (xb, yb)], 1.6)
+    canvas.wire("met5", [(xa, ya), (xb, yb)], 1.6)
     canvas.pin("met5", "vbcd", xa - 0.8, ya - 0.8, xa + 0.8, ya + 0.8)
-    return row.box[3]
-
-
-# ----------------------------------------------------------------------------
-# Neutralisation
-# ----------------------------------------------------------------------------
-def draw_neutralisation(canvas, router, blocks, y):
-    """Cross-coupled capacitors stacked on the axis."""
-    cap = blocks["lna_cd"]["XCnp"]
-    lower = y + 0.5 + MIM_PLATE
-    upper = lower + cap["l"] + 1.48
-    for bottom_y, top_net, top_side, bottom_net, bottom_side in (
-            (lower, "gate4n", "n", "outp", "p"), (upper, "gate4p", "p", "outn", "n")):
-        mim(canvas, -cap["w"] / 2, bottom_y, cap["w"], cap["l"])
-        edge = SIGN[bottom_side] * (cap["w"] / 2 + MIM_PLATE)
-        start = bottom_tab(canvas, edge, SIGN[bottom_side], bottom_y + 0.5, bottom_y + 1.9)
-        router.link(bottom_net, bottom_side, bottom_y + 0.5, bottom_y + 1.9, start, "met4")
-        router.link(top_net, top_side, bottom_y + cap["l"] - 2.0, bottom_y + cap["l"] - 0.6,
-                    SIGN[top_side] * (cap["w"] / 2 - 0.5), "met4")
-    return upper + cap["l"] + MIM_PLATE + 0.5
+    return bottom + cap["l"] + MIM_PLATE
 
 
 # ----------------------------------------------------------------------------
 # Common-source pair
 # ----------------------------------------------------------------------------
-def draw_cs(canvas, router, block, y):
+def draw_cs(canvas, router, spines, blocks, y, cy_top):
     """R2 loads, cascodes, transconductors and their gate bias; returns the top."""
-    # R2 loads, two in parallel a side as in the schematic
+    block = blocks["lna_cs"]
+    cap = blocks["lna_cd"]["XCyp"]
+
+    # R2 loads, two in parallel a side as in the schematic; y drops onto Cy
     r2 = block["XR2pa"]
-    y = load_pair(canvas, router, y, r2["w"], r2["l"], ("yp", "yn"), "top") + 1.5
+    y, landings = load_pair(canvas, router, y, r2["w"], r2["l"])
+    for side in ("p", "n"):
+        x, band_y = SIGN[side] * Y_SPINE, landings[side][1]
+        spines.land("y" + side, x, band_y)
+        spines.rise("y" + side, band_y)
+        canvas.rect("met4", x - 0.3, cy_top - MIM_PLATE - 0.5, x + 0.3, band_y)
+    y += 1.5
 
     # Cascodes
-    row = shared_gate_row(canvas, router, block["XM2cp"], y, "casc", "top",
-                          ("midp", "yp"), ("midn", "yn"), ["yp", "midp", "midn", "yn"])
+    row, straps, y0 = shared_gate_row(canvas, block["XM2cp"], y, "casc", "top",
+                                      ("midp", "yp"), ("midn", "yn"), ["yn", "yp", "midn", "midp"])
+    for side in ("p", "n"):
+        x = spines.points["y" + side][0]
+        spines.land("y" + side, x, strap_to(canvas, row, "y" + side, straps["y" + side], y0, x))
     bar_out(canvas, router, row, "casc", "p", "top")
     ring_tie(canvas, router, row, "vss")
+    mid_x = {"p": -2.4, "n": 2.4}
+    for side in ("p", "n"):
+        x = mid_x[side]
+        spines.land("mid" + side, x, strap_to(canvas, row, "mid" + side, straps["mid" + side], y0, x))
     y = row.box[3] + 1.5
 
     # Transconductors
     width, fingers = finger(block["XM2p"])
     length = block["XM2p"]["l"]
     islands = interdigitated(fingers, "vss", ("gatep", "midp"), ("gaten", "midn"))
-    x0 = -row_width(islands, length) / 2
+    x0 = -row_width(islands, length, {"gatep": "both", "gaten": "both"}) / 2
     y0 = y + RING + RING_MARGIN + HEAD + HEAD_GAP
     straps = dict(zip(["midn", "vss", "midp"], bands(width, 3)))
     row = mos_row(canvas, x0, y0 + RISER, width, length, islands, {"gatep": "both", "gaten": "both"},
                   [(net, *band) for net, band in straps.items()], riser=RISER)
     y0 += RISER
-    strap_out(router, row, "midp", "p", straps["midp"], y0)
-    strap_out(router, row, "midn", "n", straps["midn"], y0)
+    for side in ("p", "n"):
+        x = mid_x[side]
+        spines.land("mid" + side, x, strap_to(canvas, row, "mid" + side, straps["mid" + side], y0, x))
     bus_ties(canvas, row, straps["vss"], y0)
     ring_tie(canvas, router, row, "vss", ("top", "bottom"))
 
@@ -982,7 +1201,7 @@ def draw_cs(canvas, router, block, y):
     landings = []
     for side, gate, bar_side in (("p", "gatep", "top"), ("n", "gaten", "bottom")):
         device = block["XRbp"]
-        rx = -CENTRE + 5.0 if side == "p" else CENTRE - 5.0 - device["w"]
+        rx = -CENTRE + 8.0 if side == "p" else CENTRE - 8.0 - device["w"]
         landings.append(bias_resistor(canvas, rx, gates[(gate, bar_side)], device, side, 1.0))
     (xa, ya), (xb, yb) = landings
     canvas.wire("met5", [(xa, ya), (xb, ya), (xb, yb)], 1.6)
@@ -1016,10 +1235,8 @@ def draw_columns(canvas, router, blocks):
         bias = ("casc", cs["XCc"]) if side == "p" else ("level", cd["XClev"])
         column = [
             (cs["XCc" + side], "gatecs" + side, "in" + side),
-            (cd["XCx" + side], "gate3" + side, "x" + side),
-            (bias[1], bias[0], "vss"),
-            (cd["XCy" + side], "gate4" + side, "y" + side),
             (cg["XCg1" if side == "p" else "XCg2"], "gate", "vss"),
+            (bias[1], bias[0], "vss"),
         ]
         y = 0.0
         for device, top_net, bottom_net in column:
@@ -1069,7 +1286,7 @@ def draw_dividers(canvas, router, blocks, y):
         router.spans.setdefault((middle, side), []).extend([row_y, row_y + width])
         router.link("vdd", side, row_y, row_y + width, head_centre(supply))
         canvas.via(head_centre(supply), row_y + width / 2, "met1", "met2", 0.6, width)
-        router.link("vss", {"p": "n", "n": "p"}[side], row_y, row_y + width, head_centre(ground))
+        router.link("vss", OTHER[side], row_y, row_y + width, head_centre(ground))
         canvas.via(head_centre(ground), row_y + width / 2, "met1", "met2", 0.6, width)
         top = row_y + width
         left = min(left, upper_x, lower_x)
@@ -1081,24 +1298,33 @@ def draw_dividers(canvas, router, blocks, y):
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-PORTS = {("inp", "p"): "inp", ("inn", "n"): "inn", ("outp", "p"): "outp", ("outn", "n"): "outn",
-         ("vdd", "p"): "vdd", ("vss", "p"): "vss"}
+PORTS = {("inp", "p"): "inp", ("inn", "n"): "inn", ("vdd", "p"): "vdd", ("vss", "p"): "vss"}
 
 
 def draw_core(canvas, router):
     blocks = {name: read_block(name) for name in ("lna_cg", "lna_cs", "lna_cd", "lna_pd")}
-    y = draw_cg(canvas, router, blocks["lna_cg"], 0.0) + 1.5
-    y = draw_pd(canvas, router, blocks["lna_pd"], y) + 1.5
-    y = draw_followers(canvas, router, blocks["lna_cd"], y) + 1.5
-    y = draw_sinks(canvas, router, blocks["lna_cd"], y) + 1.0
-    y = draw_neutralisation(canvas, router, blocks, y) + 1.0
-    centre_top = draw_cs(canvas, router, blocks["lna_cs"], y)
+    spines = Spines(canvas)
+    y = draw_cg(canvas, router, spines, blocks["lna_cg"], 0.0) + 1.5
+    pd = draw_pd(canvas, router, spines, blocks["lna_pd"], y)
+    y, followers = draw_followers(canvas, router, spines, blocks["lna_cd"], pd)
+    row, gates = draw_sinks(canvas, router, blocks, y + 1.5, followers)
+    cy_top = draw_cy(canvas, blocks["lna_cd"], row, gates)
+    centre_top = draw_cs(canvas, router, spines, blocks, cy_top + 2.0, cy_top)
     column_top = draw_columns(canvas, router, blocks)
-    draw_dividers(canvas, router, blocks, max(centre_top, column_top) + 1.5)
+    top = draw_dividers(canvas, router, blocks, max(centre_top, column_top) + 1.5)
+
+    # The two level trunks meet above the dividers
+    bridge = top + 1.5
+    router.link("level", "p", bridge, bridge + 0.6, router.x("level", "p"))
+    router.link("level", "n", bridge, bridge + 0.6, router.x("level", "p"))
+    spines.finish()
     router.finish()
     for (net, side), name in PORTS.items():
         x1, y1, x2, _ = router.trunk(net, side)
         canvas.pin("met3", name, x1, y1, x2, y1 + 1.0)
+    for side in ("p", "n"):
+        x, y = followers["corridor" + side]
+        canvas.pin("met4", "out" + side, x - 0.3, y + 1.0, x + 0.3, y + 2.0)
 
 
 def main():
