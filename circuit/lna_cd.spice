@@ -7,22 +7,23 @@
 * Followers
 * ----------------------------------------------------------------------------
 * Low-Vt in an isolated p-well, body on source, so that a is near 0.9.
-* 20 fingers lift gm3' and the output pole. Cgs3 is bootstrapped from the
-* output, which gains more than x, so the wider gate peaks x a little.
-XM3p  vdd  gate3p  outp  outp  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.15  nf=20
-+ ad=23.2  as=25.52  pd=165.8  ps=182.38
-XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.15  nf=20
-+ ad=23.2  as=25.52  pd=165.8  ps=182.38
+* 24 fingers lift gm3' and the output pole against the drawn output's
+* stripes and p-wells. Cgs3 is bootstrapped from the output, which gains
+* more than x, so the wider gate peaks x a little.
+XM3p  vdd  gate3p  outp  outp  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.15  nf=24
++ ad=27.84  as=30.16  pd=198.96  ps=215.54
+XM3n  vdd  gate3n  outn  outn  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.15  nf=24
++ ad=27.84  as=30.16  pd=198.96  ps=215.54
 
 * ----------------------------------------------------------------------------
 * Follower gate coupling and bias
 * ----------------------------------------------------------------------------
 * The follower gate is AC-coupled from x and held at 0.8 vdd, so that the
 * output level no longer follows the R1 drop and stays above 0.5 V at ss_cold.
-* 0.8 pF is ten times the bootstrapped gate; 4 kohm gives 3 ns.
+* 1.07 pF keeps the drive of the wider gate near 0.9; 4 kohm gives 4 ns.
 * The bottom plates are on the gate side, so x carries no plate of its own.
-XCxp   xp      gate3p  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-XCxn   xn      gate3n  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+XCxp   xp      gate3p  sky130_fd_pr__cap_mim_m3_1  w=23  l=23
+XCxn   xn      gate3n  sky130_fd_pr__cap_mim_m3_1  w=23  l=23
 XRxp   level   gate3p  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 XRxn   level   gate3n  vss  sky130_fd_pr__res_high_po  w=1  l=11.1
 * The divider is four times wider than the replica's copy, because x's
@@ -59,14 +60,14 @@ XRbn  vbcd   gate4n  vss  sky130_fd_pr__res_high_po  w=1  l=3.2
 * Neutralisation
 * ----------------------------------------------------------------------------
 * The sink gate and drain swing in antiphase, so Cgd4 loads y four times
-* over. A cross-coupled 470 fF from each gate to the other output cancels
+* over. A cross-coupled 400 fF from each gate to the other output cancels
 * that Miller charge and then some: the surplus is a small positive
 * feedback that peaks the gain near 2.5 GHz against the x and y poles.
-* It also holds the least gain at ff_hot, and it sets the loop bench's
-* differential figure near -5 dB.
+* It also holds the least gain at ff_hot. Once the drawn signal wires were
+* short, 470 fF peaked ff_high_1v98_cold by 2.2 dB at 2.5 GHz.
 * The far plates are ports of their own, joined to the outputs in lna_core,
 * so that the loop bench can break this loop between the blocks.
-XCnp  gate4p  neutraln  sky130_fd_pr__cap_mim_m3_1  w=15.2  l=15.2
-XCnn  gate4n  neutralp  sky130_fd_pr__cap_mim_m3_1  w=15.2  l=15.2
+XCnp  gate4p  neutraln  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
+XCnn  gate4n  neutralp  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 
 .ends lna_cd

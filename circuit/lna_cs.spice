@@ -24,11 +24,12 @@ XM2n  midn  gaten  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=20
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-* Isolates y from the large M2 drain; narrow to keep the y pole high.
-XM2cp  yp  casc  midp  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
-+ ad=13.92  as=16.24  pd=99.48  ps=116.06
-XM2cn  yn  casc  midn  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=12
-+ ad=13.92  as=16.24  pd=99.48  ps=116.06
+* Isolates y from the large M2 drain; narrow to keep the y pole high. Ten
+* fingers carry two M2 fingers' current each, as the replica's one does.
+XM2cp  yp  casc  midp  vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=10
++ ad=11.6  as=13.92  pd=82.9  ps=99.48
+XM2cn  yn  casc  midn  vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=10
++ ad=11.6  as=13.92  pd=82.9  ps=99.48
 
 * ----------------------------------------------------------------------------
 * Loads

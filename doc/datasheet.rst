@@ -517,12 +517,18 @@ of it the transistor run.
 The core ``lna_core`` is drawn by ``layout/lna_core.py``, one klayout.db
 script that reads every size from the block netlists and writes
 ``build/layout/lna_core.gds`` (``make layout``). The p half is the mirror
-image of the n half about the core's axis. The two devices of each pair are
-interleaved in one row across the axis, in two-finger islands with dummies
-at the row's ends, and each load resistor pair is drawn as interleaved
-halves. Every net of a half runs on one vertical trunk beside the device
-column, and the MIM capacitors form a column outside the trunks. The core
-measures 177.2 um by 155.9 um, a drawn area of 27,624 um^2 (0.028 mm^2).
+image of the n half about the core's axis. The pairs are stacked across
+the axis in signal order: M1, R1, the PD pair, the followers, the sinks, Cy,
+R2, the cascodes and M2. The two devices of each pair are interleaved in
+one row, in two-finger islands with dummies at the row's ends, and each load
+resistor pair is drawn as interleaved halves. The followers sit in four
+p-wells of one deep n-well, cross-coupled so that the pair is
+common-centroid. Cx, Cp and Cn stand beside the rows that they join, and
+each signal node is wired over its own rows, with the bottom plates of Cx
+and Cy on the gate side. The supplies, bias nets, CG gate, inputs and CS
+gates run on trunks beyond the signal area, beside a column of the input,
+CG gate and bias capacitors. The core measures 168.2 um by 166.6 um, a
+drawn area of 28,010 um^2 (0.028 mm^2).
 The bias and decoupling blocks are not drawn and are simulated as
 schematics.
 
@@ -553,21 +559,17 @@ schematic. The rows of the specification are given first.
      - Cause
    * - gain
      - at least 10 dB
-     - 8.95 dB at the crossing ff_low_1v62_hot, 9.75 dB at
-       ss_low_1v62_hot; 10 dB or more at the ten corners
+     - 8.83 dB at the crossing ff_low_1v62_hot, 9.77 dB at
+       ss_low_1v62_hot (redrawn core, ac bench); 10.08 dB or more at the
+       five corners
      - low resistors and heat lower the gain of the resistor-loaded stages
-   * - gain_flatness
-     - at most 1.5 dB
-     - 2.38 dB at ss_hot, 1.74 dB at ff_high_1v98_cold, 1.51 dB at
-       ff_high_1v62_hot
-     - the drawn wiring on the internal nodes and outputs lowers the poles
    * - noise_figure
      - at most 5 dB
      - 5.17 dB at the crossing ss_low_1v62_hot
      - as gain: the CS gain falls with the resistors
    * - function
      - at least 10 dB
-     - 9.81 dB at the crossing ff_low_1v62_hot
+     - 9.49 dB at the crossing ff_low_1v62_hot (redrawn core)
      - the gain row at the same crossing
    * - iip3
      - at least -6 dBm
