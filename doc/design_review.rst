@@ -313,7 +313,7 @@ says what was changed. The findings are given in the following table.
      - high
      - FIX_E1
      - row gain_flatness on the extracted core at every corner; the node
-       table of the design notes, Section 9.4
+       tables of the design notes, Sections 12.2 and 12.4
    * - E2
      - The bias followed the supply. From 1.62 to 1.98 V at fixed process
        and temperature the supply current rose 19 % at tt and 16 % at
@@ -323,7 +323,7 @@ says what was changed. The findings are given in the following table.
      - high
      - FIX_E2
      - bias bench at 1.62, 1.8 and 1.98 V at tt, ss_hot and ff_cold
-       (design notes, Section 12); row power
+       (design notes, Section 13); row power
    * - E3
      - The main path's IIP3 with PD off spans -12.6 to +1.3 dBm over the
        corners and crossings, following the gain at 1.8 GHz and the sink's
@@ -366,7 +366,7 @@ says what was changed. The findings are given in the following table.
        reference moved the least gain by 1.2 to 1.6 dB.
      - medium
      - FIX_E7
-     - design notes, Section 12.2
+     - design notes, Section 13.2
    * - E8
      - Power was 39.07 mW at tt, 0.93 mW under its limit.
      - medium
@@ -425,7 +425,7 @@ findings are given in the following table.
        the CG and CS stages 5.6 to 9.5 %.
      - high
      - FIX_BR4
-     - bias bench at 1.62, 1.8 and 1.98 V (design notes, Section 12.3)
+     - bias bench at 1.62, 1.8 and 1.98 V (design notes, Section 13.3)
    * - B-R5
      - A CD replica follower with its gate at the level copy and its drain
        on vbcd is in triode at 1.98 V for any width, so the sink rises
@@ -434,7 +434,7 @@ findings are given in the following table.
      - high
      - Not built. The follower replica needs its drain on vdd, as M3's is,
        which needs a small loop to set vbcd.
-     - bias bench, core sink current (design notes, Section 12.3)
+     - bias bench, core sink current (design notes, Section 13.3)
    * - B-R6
      - M5's drains sit on x, which moves by the whole supply step, so the
        PD current rises 11 to 14 % from its own drain voltage; the PTAT
@@ -463,7 +463,7 @@ findings are given in the following table.
        1.98 V.
      - medium
      - FIX_BR9
-     - design notes, Section 12.2
+     - design notes, Section 13.2
    * - B-R10
      - A CG cascode costs 0.15 to 0.27 dB of NF (5.03 dB at
        ff_low_1v62_hot with 80 fF on its new node) and 0.14 to 0.20 dB of
