@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # __init__.py    Measurement scripts: shared errors and CLI plumbing
 # ----------------------------------------------------------------------------
-"""Measurement scripts for the wideband differential LNA benches.
-
-Each script runs as ``python3 -m measure.NAME [options]`` from the project's
-root, reads the ngspice ``wrdata`` records of one bench from ``--dir DIR``
-(default: the environment variable SIGNOFF_DIR) and prints each figure on its
-own line as ``name = number``.  On any problem it prints a message to stderr,
-prints no figure at all and exits non-zero.
-"""
 
 import math
 import os

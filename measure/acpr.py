@@ -1,29 +1,6 @@
 # ----------------------------------------------------------------------------
 # acpr.py    Channel power and adjacent-channel ratio of a QPSK record
 # ----------------------------------------------------------------------------
-"""Adjacent-channel power ratio (the model's spectrum records).
-
-Records: ``qpsk_<mode>_<level>.dat`` in DIR, level the mean available power
-of the source as a token (``m30`` for -30 dBm).  Transient vectors:
-
-    vout   differential output
-    vemf   differential source EMF (100 ohm balanced source)
-
-The last --window seconds must be one period of the repeating symbols, so
-that every line is coherent.  The channel is (1 + roll-off) times the symbol
-rate wide, centred on the carrier; the adjacent channels are as wide and
---spacing away on either side.  Channel powers are sums over the lines of
-the window's spectrum.  The output's is in dBm into 100 ohm differential
-(P = mean v^2 / 100 ohm), the input's the available power of the EMF.
-
-Figures, per mode and level:
-    pin_<mode>_<level>_dbm            channel power, input
-    pout_<mode>_<level>_dbm           channel power, output
-    acpr_lower_<mode>_<level>_dbc     lower adjacent channel, output
-    acpr_upper_<mode>_<level>_dbc     upper adjacent channel, output
-    acpr_<mode>_<level>_dbc           the larger of the two
-    acpr_input_<mode>_<level>_dbc     the larger of the EMF's own two
-"""
 
 import argparse
 import math
@@ -86,6 +63,7 @@ def analyse_acpr(t, vout, vemf, carrier, symbol_rate, roll_off, spacing,
         raise MeasureError(f"{where}: no input power in the channel")
     lower = _ratio_db(out[0], out[1], f"{where}: vout")
     upper = _ratio_db(out[2], out[1], f"{where}: vout")
+    # Input: available power of the EMF; output: into 100 ohm differential
     return {
         "pin_dbm": 10.0 * math.log10(emf[1] / (4.0 * R_SOURCE) / 1e-3),
         "pout_dbm": 10.0 * math.log10(out[1] / LOAD_REFERENCE_OHM / 1e-3),

@@ -1,36 +1,6 @@
 # ----------------------------------------------------------------------------
 # desense.py    Desensitisation of a wanted tone by one blocker
 # ----------------------------------------------------------------------------
-"""Desensitisation (benches desense and the model's blocker records).
-
-Records: ``desense_<mode>_none.dat`` (the wanted tone alone) and
-``desense_<mode>_<MHz>mhz_<level>.dat`` (with a blocker of that frequency
-and available power, level as a token: ``m20`` for -20 dBm) in DIR.
-Transient vectors:
-
-    vout   differential output
-    vemf   differential source EMF (100 ohm balanced source)
-
-Over the last --window seconds, coherent with the wanted tone and every
-blocker, the wanted tone's gain is |vout| / |vemf| at its frequency.  Its
-desensitisation is the gain alone minus the gain with the blocker, in dB, so
-that a loss of gain is positive.  The level for 1 dB (3 dB) is interpolated
-linearly in dB between the first level that reaches it and the one below.
-A threshold that no level reaches prints no level figure, and the table says
-"above" the highest level; one that the lowest level already reaches says
-"at or below" it.
-
-Figures, per mode and blocker:
-    gain_<mode>_db                             wanted tone alone
-    desense_<mode>_<MHz>mhz_<level>_db         at each level
-    level_1db_<mode>_<MHz>mhz_dbm              when reached
-    level_3db_<mode>_<MHz>mhz_dbm              when reached
-and per mode, over the blockers:
-    desense_worst_<mode>_<level>_db            the larger drop at each level
-With --reference-dir, a folder holding the wanted tone alone with the
-model's noise off (``desense_<mode>_none.dat``), also:
-    noise_shift_<mode>_db                      gain with noise less without
-"""
 
 import argparse
 import math
@@ -193,6 +163,8 @@ def desense_figures(results):
             name = f"{mode}_{blocker_token(f_blocker)}"
             for level, drop in zip(sweep["levels"], sweep["drops_db"]):
                 figures[f"desense_{name}_{level_token(level)}_db"] = drop
+            # A threshold that no level reaches prints no figure; the
+            # table says so.
             for threshold, (kind, level) in sweep["crossings"].items():
                 if kind == "at":
                     figures[f"level_{threshold:g}db_{name}_dbm"] = level

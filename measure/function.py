@@ -1,20 +1,6 @@
 # ----------------------------------------------------------------------------
 # function.py    Whole-circuit transient: gain, supply power, spurs
 # ----------------------------------------------------------------------------
-"""Whole-circuit function check (bench func).
-
-Record: ``func.dat`` in DIR, transient vectors vout (differential output),
-vemf (differential source EMF), idd (current drawn from the supply,
-positive) and vdd (the supply).  Over the last --window seconds (coherent
-with --tone):
-
-    gain_db    20 log10(|Vout(f)| / |Vemf(f)|)
-    power_mw   mean(vdd) * mean(idd) * 1e3
-    spur_dbc   largest line of the output spectrum, other than DC, the tone
-               and its harmonics, up to --fmax, in dB against the output tone
-
-Figures: gain_db, power_mw, spur_dbc
-"""
 
 import argparse
 import os
@@ -51,6 +37,7 @@ def function_figures_from(t, vout, vemf, idd, vdd, tone, window, fmax,
     freqs, amps = line_spectrum(yo, window)
     m = int(round(tone * window))           # bin of the tone
     k = np.arange(len(freqs))
+    # Neither DC nor the tone and its harmonics
     search = (k > 0) & (k % m != 0) & (freqs <= fmax * (1 + 1e-9))
     if not np.any(search):
         raise MeasureError("no spectral line to search for spurs below --fmax")

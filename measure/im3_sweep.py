@@ -1,23 +1,6 @@
 # ----------------------------------------------------------------------------
 # im3_sweep.py    Two-tone IM3 against input level, output lines in dBm
 # ----------------------------------------------------------------------------
-"""Two-tone IM3 sweep (the model's blocker records).
-
-Records: ``twotone_<mode>_<level>.dat`` in DIR, as the two-tone bench writes
-them (vout, vemf, vlin), one per level and mode.  Each record is measured by
-measure.twotone, and the output lines are given in dBm of the differential
-output voltage into a 100 ohm differential reference, P = Vpeak^2 / 200 ohm.
-
-Figures, per mode:
-    pout_<mode>_<level>_dbm     output fundamental, on the IM3 line's side
-    im3_<mode>_<level>_dbm      larger output IM3 line
-    iip3_<mode>_<level>_dbm     IIP3 at that level
-    iip3_<mode>_dbm             lower IIP3 over the low levels
-    im3_slope_<mode>            least-squares slope of IM3 (dB per dB of Pin)
-                                over the low levels
-    im3_floor_margin_db         least margin over the linear stand-in, all
-The low levels are those at or below --slope-max.
-"""
 
 import argparse
 import math
@@ -30,6 +13,7 @@ from . import MeasureError, records_dir, run_cli
 from .spectrum import level_token, parse_levels, parse_modes
 from .twotone import LEVEL_MATCH_DB, analyse_file, record_name
 
+# Output lines in dBm into 100 ohm differential: P = Vpeak^2 / 200 ohm
 LOAD_REFERENCE_OHM = 100.0
 AMPLITUDE_TO_DBM = -10.0 * math.log10(2.0 * LOAD_REFERENCE_OHM * 1e-3)
 

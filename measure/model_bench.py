@@ -1,33 +1,6 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    Model terms from the transistors, and the model's IIP3
 # ----------------------------------------------------------------------------
-"""Model bench (a command bench of the sign-off tool).
-
-Runs in the project's root with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST set.  In SIGNOFF_DIR it simulates the transistors with
-benches/model_ac.sp, model_noise.sp, model_sweep.sp and model_desense.sp,
-fits the model's terms, writes them as terms.svh, runs the model in Icarus
-on the two-tone test (model/lna_twotone_tb.sv, records in
-SIGNOFF_DIR/model) and prints the figures.  Any failed simulation or fit
-exits non-zero with nothing on stdout.
-
-The terms follow the parameters that the model declares: a model with
-M3I_ON and its kin gets the envelope terms as well, and one with B3I_ON,
-C3I_ON and their kin the blocker terms.  --records DIR fits the transistor
-records of a finished run again, with no simulation, --model PATH takes
-another model source.
-
-The fit is staged: a3 and m3 from the one level of IIP3_LEVELS at which
-the transistors' IIP3 is lowest, a5 from the levels above it with those
-held, so that the model's small-signal IM3 is never below the transistors'
-worst.  b3 and c3 come last, from the wanted tone's gain under a -10 dBm
-blocker at 1.0 and 2.4 GHz, with the model run with the blocker terms at 0
-and with each of them at 1 in turn (model/lna_desense_tb.sv, noise off,
-records in SIGNOFF_DIR/model/blocker_zero, blocker_B3I and so on).
---joint fits every term to every level at once, and --fit-lowest N fits
-them all to the N lowest levels of each mode alone; both are kept for the
-recorded attempts of the design notes.
-"""
 
 import argparse
 import os
@@ -297,10 +270,11 @@ def _parser():
                         "instead of simulating")
     p.add_argument("--model", default=MODEL, help="model source")
     p.add_argument("--joint", action="store_true",
-                   help="fit every term to every level at once")
+                   help="fit every term to every level at once (an attempt "
+                        "of the design notes)")
     p.add_argument("--fit-lowest", type=int, default=None,
                    help="fit every term at once to the N lowest levels of "
-                        "each mode")
+                        "each mode (an attempt of the design notes)")
     return p
 
 
@@ -313,6 +287,8 @@ def compute(argv=None):
     fit_levels = {mode: sorted(levels)[:args.fit_lowest]
                   for mode, levels in SWEEP_LEVELS.items()}
     log = StepLog(folder)
+    # The terms follow the parameters that the model declares, so an older
+    # model without envelope or blocker terms is fitted without them.
     declared = model_parameters(args.model)
     envelope = ENVELOPE_TERMS <= declared
     f_envelope = model_fit.F_ENVELOPE_HZ if envelope else None
@@ -347,7 +323,10 @@ def compute(argv=None):
     nf_db = {mode: model_fit.noise_figure_db(
         os.path.join(source, f"model_noise_{mode}.dat")) for mode in MODES}
 
-    # Third and fifth orders
+    # Third and fifth orders. The staged fit takes a3 and m3 from the one
+    # small-signal level at which the transistors' IIP3 is lowest, so that
+    # the model's small-signal IM3 is never below their worst, and a5 from
+    # the levels above it with those held.
     distortion = {}
     staged = not (args.joint or args.fit_lowest)
     for mode in MODES:

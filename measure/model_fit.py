@@ -1,31 +1,6 @@
 # ----------------------------------------------------------------------------
 # model_fit.py    Behavioural model terms fitted to transistor records
 # ----------------------------------------------------------------------------
-"""Terms of the behavioural model (model/lna_model.sv) from transistor records.
-
-The model's path from the EMF x to the output y is a high-pass HP, the odd
-polynomial v = a1 u + a3i u^3 + a3q D(u^3) + a5i u^5 + a5q D(u^5) and a
-second-order low-pass LP, all in discrete time at the model's step.  A model
-that declares envelope terms adds m3i u s + m3q D(u s) to v, s being u^2
-through a first-order low-pass ENV, and one that declares the blocker terms
-adds b3i u r + b3q D(u r) + c3i u q + c3q D(u q), r being D(b)^2 - b^2 and
-q (b + D(D(b)))^2 with b = LP(u), each through ENV twice.  The responses
-below are those of its difference equations, so that the model reproduces
-the fitted phasors and not merely their continuous-time limits.
-
-Records:
-
-    model_ac_<mode>.dat      AC, complex vector gain = vout / vemf
-    model_noise_<mode>.dat   noise spectrum, real vector inoise_spectrum
-                             (EMF-referred, V/sqrt(Hz))
-    twotone_<mode>_<level>.dat   the twotone bench's transient record
-    desense_<mode>_none.dat, desense_<mode>_<MHz>mhz_m10.dat
-                             a wanted tone alone and against a blocker
-
-Two-tone phasors are referred to the EMF tones' own phasors E1 and E2: a
-fundamental to its tone, the IM3 line at 2f1-f2 to E1^2 conj(E2) and the one
-at 2f2-f1 to E2^2 conj(E1), so they do not depend on the window's start.
-"""
 
 import math
 import os
@@ -74,6 +49,8 @@ BLOCKER_DBM     = -10
 # ----------------------------------------------------------------------------
 # Responses of the model
 # ----------------------------------------------------------------------------
+# Those of its difference equations at the model's step, so that the model
+# reproduces the fitted phasors and not merely their continuous-time limits.
 
 def _unit_delay(f, step):
     return np.exp(-2j * np.pi * np.asarray(f, dtype=float) * step)
@@ -225,7 +202,12 @@ def noise_figure_db(path):
 # ----------------------------------------------------------------------------
 
 def twotone_phasors(path, f1=F1, f2=F2, window=WINDOW):
-    """Output lines of a two-tone record, referred to the EMF tones."""
+    """Output lines of a two-tone record, referred to the EMF tones.
+
+    A fundamental is divided by its tone's phasor, the IM3 line at 2f1-f2
+    by E1^2 conj(E2) and the one at 2f2-f1 by E2^2 conj(E1), so that the
+    lines do not depend on the window's start.
+    """
     f_lo, f_hi = 2 * f1 - f2, 2 * f2 - f1
     if not 0 < f1 < f2 < 2 * f1:
         raise MeasureError(f"tones must satisfy 0 < f1 < f2 < 2 f1 "

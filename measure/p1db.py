@@ -1,23 +1,6 @@
 # ----------------------------------------------------------------------------
 # p1db.py    Input 1 dB compression point from a level sweep
 # ----------------------------------------------------------------------------
-"""Input 1 dB compression point (bench p1db).
-
-Records: ``p1db_<level>.dat`` in DIR (level token as in twotone: ``m40`` for
--40 dBm, ``p5`` for +5 dBm), transient vectors vout (differential output)
-and vemf (differential source EMF, 100 ohm source).  Over the last --window
-seconds of each record (coherent with --tone):
-
-    Pin   available power of the EMF tone
-    gain  20 log10(|Vout(f)| / |Vemf(f)|)
-
-The small-signal gain is the gain at the lowest level.  P1dB is the Pin at
-which the gain first falls 1 dB below it, interpolated linearly (in dB)
-between the bracketing levels.  The levels are --levels if given, else every
-p1db_<level>.dat in DIR.
-
-Figures: p1db_dbm, gain_small_signal_db
-"""
 
 import argparse
 import os
@@ -72,7 +55,7 @@ def p1db_from_sweep(pins, gains, names=None):
         if not b > a:
             raise MeasureError("Pin does not rise from level to level")
     names = names or [f"{p:.2f} dBm" for p in pins]
-    g0 = gains[0]
+    g0 = gains[0]                           # small-signal: lowest level
     target = g0 - COMPRESSION_DB
     for i in range(1, len(pins)):
         if gains[i] <= target:

@@ -1,26 +1,6 @@
 # ----------------------------------------------------------------------------
 # sparam.py    S-parameters, Rollett K and Delta from Z injection
 # ----------------------------------------------------------------------------
-"""S-parameters and stability (bench sparam).
-
-Records, for each mode: ``sparam_<mode>_port1.dat`` and
-``sparam_<mode>_port2.dat`` in DIR, AC records with complex vectors v1
-(port-1 voltage) and v2 (port-2 voltage), from a 1 A AC current injected
-into port 1 (port 2 open) and into port 2 (port 1 open) respectively:
-
-    Z11 = v1, Z21 = v2   from the port1 record
-    Z12 = v1, Z22 = v2   from the port2 record
-
-Both ports are 100 ohm (differential).  Z is converted to S with scikit-rf.
-Band extremes include the band edges, interpolated linearly in frequency
-between the grid points either side.
-
-Figures (each the worse over the modes):
-    s11_max_db   greatest |S11| (dB), 0.5 to 2.5 GHz
-    k_min        least Rollett K, 0.1 to 10 GHz
-    delta_max    greatest |S11 S22 - S12 S21|, 0.1 to 10 GHz
-    s21_min_db   least |S21| (dB), 0.5 to 2.5 GHz
-"""
 
 import argparse
 import os
@@ -43,7 +23,11 @@ def record_names(mode):
 
 
 def z_matrix(port1, port2):
-    """Z (n, 2, 2) from the two injection records' (v1, v2) pairs."""
+    """Z (n, 2, 2) from the two injection records' (v1, v2) pairs.
+
+    Each record injects 1 A into one port with the other open, so its
+    port voltages are a column of Z.
+    """
     v1a, v2a = port1
     v1b, v2b = port2
     z = np.empty((len(v1a), 2, 2), dtype=complex)

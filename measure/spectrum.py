@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------
 # spectrum.py    Reading wrdata records, resampling and coherent lines
 # ----------------------------------------------------------------------------
-"""Shared numerical core of the measurement scripts.
-
-Records are ngspice ``wrdata`` files written with ``set wr_singlescale`` and
-``set wr_vecnames``: a header line of names (the scale first), then rows of
-numbers.  In a transient record every vector is one column.  In an AC record
-a complex vector takes two columns (real, imaginary) that repeat its name;
-a real vector (e.g. vm(x)) takes one.
-
-Transient records have non-uniform time steps.  A window is resampled onto a
-uniform grid by a cubic spline, and line amplitudes are taken by a single-bin
-DFT with a rectangular window, which is exact when the window is coherent
-(every line an integer number of cycles).
-"""
 
 import io
 import math

@@ -1,30 +1,6 @@
 # ----------------------------------------------------------------------------
 # twotone.py    Two-tone IIP3 from coherent transient records
 # ----------------------------------------------------------------------------
-"""Two-tone IIP3 (benches twotone and pdlift).
-
-Records: ``twotone_<mode>_<level>.dat`` in DIR, mode ``on`` or ``off``
-(post-distortion enabled or not), level the per-tone available power as a
-token (``m40`` for -40 dBm, ``p5`` for +5 dBm).  Transient vectors:
-
-    vout   differential output
-    vemf   differential source EMF (100 ohm balanced source)
-    vlin   output of an ideal linear network driven by the same source
-
-Per record, over the last --window seconds (coherent with f1, f2 and the IM3
-products):
-
-    Pin   available power of the EMF tone at f1 (the f2 tone must be within
-          0.1 dB of it)
-    IM3   the larger output line of 2f1-f2 and 2f2-f1
-    IIP3  Pin + (Pfund - PIM3) / 2, Pfund the output line on IM3's side
-          (f1 for 2f1-f2, f2 for 2f2-f1)
-
-Figures, one mode:   iip3_dbm (lower over levels), iip3_<level>_dbm,
-                     im3_slope, im3_floor_margin_db
-Figures, modes on,off: iip3_<mode>_<level>_dbm, iip3_<mode>_dbm,
-                     im3_slope_<mode>, im3_floor_margin_db, iip3_lift_db
-"""
 
 import argparse
 import os
@@ -35,6 +11,8 @@ from .spectrum import (amplitude, available_power_dbm, check_coherent, db20,
                        level_token, parse_levels, parse_modes, read_tran,
                        uniform_window)
 
+# vlin is a linear copy of the board's input network driven by the same
+# source, so its IM3 lines are the floor of the method.
 VECTORS = ("vout", "vemf", "vlin")
 TONE_BALANCE_DB = 0.1   # f2 EMF tone within this of the f1 tone
 LEVEL_MATCH_DB = 0.5    # measured Pin within this of the file's level
