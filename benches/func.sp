@@ -36,7 +36,9 @@ Xsource   emf  plane_p  plane_n  balun_source
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* The settled window is the last 20 ns, 36 cycles of the tone.
+* The settled window is the last 20 ns, 36 cycles of the tone. An 8 ps step
+* moves the gain by 0.002 dB and the largest spur by 0.02 dB against 2 ps.
+.save v(outp) v(outn) v(emf) v(board_vdd) i(vsupply) v(xlna.vbpd)
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,7 +46,7 @@ set wr_vecnames
 op
 let bias_settled = v(xlna.vbpd)
 set bias_settled = "$&bias_settled"
-tran 2p 110n
+tran 8p 110n
 meas tran bias_reached avg v(xlna.vbpd) from=90n to=110n
 let pd_bias_error_mv = 1000 * abs(bias_reached - $bias_settled)
 echo "pd_bias_error_mv = $&pd_bias_error_mv"

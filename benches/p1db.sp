@@ -31,16 +31,21 @@ Xsource   emf  plane_p  plane_n  balun_source
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* One tone from -30 to -2 dBm, PD on. Each level runs 5 ns to settle and a
-* coherent 10 ns window, in 1 ps steps.
+* One tone at -30 dBm for the small-signal gain, then from -20 to -6 dBm in
+* 2 dB steps, which hold the 1 dB point at tt, ss_cold and ff_high_1v98_cold
+* (-9.3 to -14.3 dBm). Each level runs 5 ns to settle and a coherent 10 ns
+* window, in 8 ps steps, PD on. Above -10 dBm the gain still moves by 0.1 to
+* 0.2 dB between the halves of the window as the bias shifts, so neither the
+* settling nor the window is shortened.
+.save v(outp) v(outn) v(emf)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level -30 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2
+foreach level -30 -20 -18 -16 -14 -12 -10 -8 -6
   let amplitude = sqrt(8 * 100 * 1e-3 * 10^($level / 10))
   alter @vtone[sin] = [ 0 $&amplitude 1.8e9 ]
-  tran 1p 15n
+  tran 8p 15n
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   let name = abs($level)

@@ -43,8 +43,12 @@ Rload     linear  0  50
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Each level runs 20 ns to settle and a coherent 10 ns window, in 1 ps steps.
-* The EMF peak of a tone of P dBm from 100 ohm is sqrt(8 * 100 * P).
+* Each level runs 20 ns to settle and a coherent 10 ns window, in 8 ps steps,
+* which move IIP3 by 0.04 dB at most against 1 ps and leave the IM3 lines
+* 70 dB or more over the stand-in's. The IM3 lines still move by tenths of
+* a dB with the window's place after 20 ns, so the settling stays. The EMF
+* peak of a tone of P dBm from 100 ohm is sqrt(8 * 100 * P).
+.save v(outp) v(outn) v(emf) v(linear)
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,7 +57,7 @@ foreach level -40 -30
   let amplitude = sqrt(8 * 100 * 1e-3 * 10^($level / 10))
   alter @vtone1[sin] = [ 0 $&amplitude 1.80e9 ]
   alter @vtone2[sin] = [ 0 $&amplitude 1.90e9 ]
-  tran 1p 30n
+  tran 8p 30n
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   let vlin = v(linear)
