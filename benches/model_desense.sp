@@ -12,10 +12,10 @@ model_desense.sp    Wanted tone against a blocker, for the model's b3
 * ----------------------------------------------------------------------------
 * Bench
 * ----------------------------------------------------------------------------
-* The stimulus is the desense bench's: a wanted tone of -70 dBm at 1.80 GHz,
-* alone and against a blocker of -10 dBm at 1.00 GHz and then at 2.40 GHz,
-* raised over 8 ns on a raised cosine, available powers from the 100 ohm
-* source.
+* The stimulus is the desense bench's: a wanted tone of -70 dBm at 1.80 GHz
+* against a blocker of -10 dBm at 1.00 GHz and then at 2.40 GHz, raised over
+* 8 ns on a raised cosine, available powers from the 100 ohm source. The
+* wanted tone alone is the small-signal gain of model_ac.sp.
 Xlna      inp  inn  outp  outn  ibias  en  pd_en  vdd  vss  lna
 Vsupply   board_vdd  0  {vdd}
 Ven       en_drive   0  {vdd}
@@ -29,17 +29,16 @@ Xsource   emf  plane_p  plane_n  balun_source
 * Measurement
 * ----------------------------------------------------------------------------
 * Each run settles for 20 ns before a coherent 10 ns window, in 1 ps steps,
-* PD on and then PD off. The EMF peak of a tone of P dBm from 100 ohm is
+* PD on and then PD off. The wanted tone's line in these records moves by
+* dB with any change of step, settling or window, because the blocker's
+* slow settling leaks into its bin, so the records stay as the blocker
+* terms were fitted. The EMF peak of a tone of P dBm from 100 ohm is
 * sqrt(8 * 100 * P).
+.save v(outp) v(outn) v(emf)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 30n
-let vout = v(outp) - v(outn)
-let vemf = v(emf)
-wrdata desense_on_none.dat vout vemf
-destroy all
 let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-10 / 10))
 alter @vblocker[sin] = [ 0 $&amplitude 1.00e9 ]
 tran 1p 30n
@@ -55,12 +54,6 @@ let vemf = v(emf)
 wrdata desense_on_2400mhz_m10.dat vout vemf
 destroy all
 alter vpd dc=0
-alter @vblocker[sin] = [ 0 0 2.40e9 ]
-tran 1p 30n
-let vout = v(outp) - v(outn)
-let vemf = v(emf)
-wrdata desense_off_none.dat vout vemf
-destroy all
 let amplitude = sqrt(8 * 100 * 1e-3 * 10^(-10 / 10))
 alter @vblocker[sin] = [ 0 $&amplitude 1.00e9 ]
 tran 1p 30n

@@ -31,10 +31,13 @@ Rload     linear  0  50
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Each level runs 20 ns to settle and a coherent 10 ns window, in 1 ps steps.
-* The EMF peak of a tone of P dBm from 100 ohm is sqrt(8 * 100 * P). PD on
-* takes four levels and PD off three, since the PD-off IM3 at -40 dBm adds
-* little to its fit.
+* Each level runs 20 ns to settle and a coherent 10 ns window. The levels
+* of a3 and m3, -40 and -30 dBm, run in 2 ps steps, because a 4 ps step
+* moves m3, which rests on the split between the two IM3 lines, by 0.3 dB;
+* the levels of a5 run in 4 ps steps. The EMF peak of a tone of P dBm from
+* 100 ohm is sqrt(8 * 100 * P). PD on takes four levels and PD off three,
+* since the PD-off IM3 at -40 dBm adds little to its fit.
+.save v(outp) v(outn) v(emf) v(linear)
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,7 +46,11 @@ foreach level -40 -30 -20 -10
   let amplitude = sqrt(8 * 100 * 1e-3 * 10^($level / 10))
   alter @vtone1[sin] = [ 0 $&amplitude 1.80e9 ]
   alter @vtone2[sin] = [ 0 $&amplitude 1.90e9 ]
-  tran 1p 30n
+  if $level < -25
+    tran 2p 30n
+  else
+    tran 4p 30n
+  end
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   let vlin = v(linear)
@@ -57,7 +64,11 @@ foreach level -30 -20 -10
   let amplitude = sqrt(8 * 100 * 1e-3 * 10^($level / 10))
   alter @vtone1[sin] = [ 0 $&amplitude 1.80e9 ]
   alter @vtone2[sin] = [ 0 $&amplitude 1.90e9 ]
-  tran 1p 30n
+  if $level < -25
+    tran 2p 30n
+  else
+    tran 4p 30n
+  end
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   let vlin = v(linear)

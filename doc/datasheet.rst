@@ -403,8 +403,9 @@ transistors that the sign-off supplies (extracted ``lna_core``, schematic
   and PD off at -30, -20 and -10 dBm, recording both IM3 lines in amplitude
   and phase against the source tones.
 * the desense test of Section 7, both modes: a -70 dBm wanted tone at
-  1.80 GHz alone and against a -10 dBm blocker at 1.0 and then 2.4 GHz,
-  recording the wanted tone's gain in amplitude and phase.
+  1.80 GHz against a -10 dBm blocker at 1.0 and then 2.4 GHz, recording the
+  wanted tone's gain in amplitude and phase. The wanted tone's gain alone
+  is the ``.ac`` gain at 1.80 GHz.
 
 The odd terms are fitted in two stages. a3 and m3 are fitted, with a5 = 0,
 to both IM3 lines at the one small-signal level (-40 or -30 dBm with PD on,

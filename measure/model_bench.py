@@ -244,13 +244,30 @@ def run_model_desense(folder, terms, corner, unit=None, model=None):
     return run_dir
 
 
-def gain_ratios(folder, mode):
-    """The wanted's gain under each blocker over its gain alone."""
-    alone = model_fit.wanted_gain(
-        os.path.join(folder, model_fit.desense_name(mode)))
+def gain_ratios(folder, mode, alone=None):
+    """The wanted's gain under each blocker over its gain alone.
+
+    alone, if given, is the gain alone; else it is read from the record of
+    the wanted tone alone.
+    """
+    if alone is None:
+        alone = model_fit.wanted_gain(
+            os.path.join(folder, model_fit.desense_name(mode)))
     return [model_fit.wanted_gain(
         os.path.join(folder, model_fit.desense_name(mode, blocker))) / alone
         for blocker in model_fit.BLOCKERS_HZ]
+
+
+def iip3_figures(model_iip3, transistor_iip3):
+    """The model's IIP3 against the transistors', and its PD lift."""
+    return {
+        "iip3_error_db": abs(model_iip3["on"] - transistor_iip3["on"]),
+        "model_iip3_dbm": model_iip3["on"],
+        "transistor_iip3_dbm": transistor_iip3["on"],
+        "model_iip3_off_dbm": model_iip3["off"],
+        "transistor_iip3_off_dbm": transistor_iip3["off"],
+        "model_iip3_lift_db": model_iip3["on"] - model_iip3["off"],
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -355,8 +372,14 @@ def compute(argv=None):
         zero = run_model_desense(folder, plain, corner, None, args.model)
         units = [run_model_desense(folder, plain, corner, name, args.model)
                  for name in BLOCKER_TERMS]
+        # The transistors' wanted tone alone, 60 dB below the blocker's
+        # level, is their small-signal gain, so it is read from the AC
+        # record and not simulated again.
+        alone = {mode: model_fit.gain_at(freq, gains[mode],
+                                         model_fit.F_WANTED)
+                 for mode in MODES}
         blocker = {mode: model_fit.fit_blocker(
-            gain_ratios(source, mode), gain_ratios(zero, mode),
+            gain_ratios(source, mode, alone[mode]), gain_ratios(zero, mode),
             [gain_ratios(unit, mode) for unit in units]) for mode in MODES}
         log.step("blocker")
 
@@ -372,13 +395,7 @@ def compute(argv=None):
                   for mode in MODES}
     log.step("model")
 
-    figures = {
-        "iip3_error_db": abs(model_iip3["on"] - transistor_iip3["on"]),
-        "model_iip3_dbm": model_iip3["on"],
-        "transistor_iip3_dbm": transistor_iip3["on"],
-        "model_iip3_off_dbm": model_iip3["off"],
-        "transistor_iip3_off_dbm": transistor_iip3["off"],
-    }
+    figures = iip3_figures(model_iip3, transistor_iip3)
     for mode in MODES:
         figures[f"gain_{mode}_db"] = model_fit.db20(gain.a1[mode])
     for mode in MODES:

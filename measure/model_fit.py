@@ -110,6 +110,15 @@ def read_gain(path):
     return rec.scale, rec.vector("gain")
 
 
+def gain_at(freq, gain, f):
+    """Complex gain at f, which must be a point of the AC sweep."""
+    freq = np.asarray(freq, dtype=float)
+    index = int(np.argmin(np.abs(freq - f)))
+    if abs(freq[index] - f) > 1e-6 * f:
+        raise MeasureError(f"{f:g} Hz is not a point of the AC sweep")
+    return complex(gain[index])
+
+
 def _gain_at(freq, gain, f):
     if not freq[0] <= f <= freq[-1]:
         raise MeasureError(f"{f:g} Hz is outside the AC sweep "

@@ -511,6 +511,66 @@ def test_wanted_gain_of_a_missing_or_garbled_record_fails(tmp_path):
         model_fit.wanted_gain(os.path.join(CASES, "garbled_line.dat"))
 
 
+def test_gain_alone_is_the_ac_point():
+    freq = np.linspace(0.1e9, 10e9, 991)
+    gain = 2.0 * np.exp(-2j * np.pi * freq * 80e-12)
+    index = int(np.argmin(np.abs(freq - 1.80e9)))
+    gain[index] = cmath.rect(4.0, math.radians(-50.0))
+    alone = model_fit.gain_at(freq, gain, model_fit.F_WANTED)
+    assert abs(alone) == pytest.approx(4.0, rel=1e-12)
+    assert math.degrees(cmath.phase(alone)) == pytest.approx(-50.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="not a point of the AC sweep"):
+        model_fit.gain_at(freq, gain, 1.805e9)
+
+
+def write_desense(folder, mode, blocker_hz, gain):
+    """A desense record whose wanted tone has the complex gain given."""
+    t, x = wanted_and_blocker(blocker_hz)
+    wanted = emf_for_dbm(-70.0) * abs(gain) * np.sin(
+        2 * np.pi * 1.80e9 * t + cmath.phase(gain))
+    blocker = x - emf_for_dbm(-70.0) * np.sin(2 * np.pi * 1.80e9 * t)
+    return write_tran(os.path.join(str(folder),
+                                   model_fit.desense_name(mode, blocker_hz)),
+                      t, {"vout": wanted + 0.5 * blocker, "vemf": x})
+
+
+@pytest.mark.parametrize("gains", [(3.0, 1.5), (1.5, 3.0)])
+def test_gain_ratios_take_the_gain_alone_given(tmp_path, gains):
+    for blocker_hz, size in zip(model_fit.BLOCKERS_HZ, gains):
+        write_desense(tmp_path, "on", blocker_hz,
+                      cmath.rect(size, math.radians(30.0)))
+    alone = cmath.rect(6.0, math.radians(-10.0))
+    ratios = model_bench.gain_ratios(str(tmp_path), "on", alone)
+    for ratio, size in zip(ratios, gains):
+        assert abs(ratio) == pytest.approx(size / 6.0, rel=1e-3)
+        assert math.degrees(cmath.phase(ratio)) == pytest.approx(40.0,
+                                                                 abs=0.1)
+    # Without the gain alone, the record of the wanted tone alone is needed.
+    with pytest.raises(MeasureError, match="missing record"):
+        model_bench.gain_ratios(str(tmp_path), "on")
+
+
+def test_gain_ratios_of_a_missing_or_garbled_record_fail(tmp_path):
+    write_desense(tmp_path, "on", model_fit.BLOCKERS_HZ[0], 3.0)
+    with pytest.raises(MeasureError, match="missing record"):
+        model_bench.gain_ratios(str(tmp_path), "on", 6.0)
+    shutil.copy(os.path.join(CASES, "garbled_line.dat"),
+                tmp_path / model_fit.desense_name("on",
+                                                  model_fit.BLOCKERS_HZ[1]))
+    with pytest.raises(MeasureError, match=":4:"):
+        model_bench.gain_ratios(str(tmp_path), "on", 6.0)
+
+
+@pytest.mark.parametrize("on, off", [(-2.0, -5.5), (-5.5, -2.0)])
+def test_model_lift_is_on_less_off(on, off):
+    figures = model_bench.iip3_figures({"on": on, "off": off},
+                                       {"on": on - 0.5, "off": off + 1.0})
+    assert figures["model_iip3_lift_db"] == pytest.approx(on - off, abs=1e-12)
+    assert figures["iip3_error_db"] == pytest.approx(0.5, abs=1e-12)
+    assert figures["model_iip3_dbm"] == on
+    assert figures["model_iip3_off_dbm"] == off
+
+
 def test_desense_names():
     assert model_fit.desense_name("on") == "desense_on_none.dat"
     assert model_fit.desense_name("off", 2.4e9) == \
