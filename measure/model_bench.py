@@ -1,33 +1,6 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    Model terms from the transistors, and the model's IIP3
 # ----------------------------------------------------------------------------
-"""Model bench (a command bench of the sign-off tool).
-
-Runs in the project's root with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST set.  In SIGNOFF_DIR it simulates the transistors with
-benches/model_ac.sp, model_noise.sp, model_sweep.sp and model_desense.sp,
-fits the model's terms, writes them as terms.svh, runs the model in Icarus
-on the two-tone test (model/lna_twotone_tb.sv, records in
-SIGNOFF_DIR/model) and prints the figures.  Any failed simulation or fit
-exits non-zero with nothing on stdout.
-
-The terms follow the parameters that the model declares: a model with
-M3I_ON and its kin gets the envelope terms as well, and one with B3I_ON,
-C3I_ON and their kin the blocker terms.  --records DIR fits the transistor
-records of a finished run again, with no simulation, --model PATH takes
-another model source.
-
-The fit is staged: a3 and m3 from the one level of IIP3_LEVELS at which
-the transistors' IIP3 is lowest, a5 from the levels above it with those
-held, so that the model's small-signal IM3 is never below the transistors'
-worst.  b3 and c3 come last, from the wanted tone's gain under a -10 dBm
-blocker at 1.0 and 2.4 GHz, with the model run with the blocker terms at 0
-and with each of them at 1 in turn (model/lna_desense_tb.sv, noise off,
-records in SIGNOFF_DIR/model/blocker_zero, blocker_B3I and so on).
---joint fits every term to every level at once, and --fit-lowest N fits
-them all to the N lowest levels of each mode alone; both are kept for the
-recorded attempts of the design notes.
-"""
 
 import argparse
 import os
@@ -271,13 +244,30 @@ def run_model_desense(folder, terms, corner, unit=None, model=None):
     return run_dir
 
 
-def gain_ratios(folder, mode):
-    """The wanted's gain under each blocker over its gain alone."""
-    alone = model_fit.wanted_gain(
-        os.path.join(folder, model_fit.desense_name(mode)))
+def gain_ratios(folder, mode, alone=None):
+    """The wanted's gain under each blocker over its gain alone.
+
+    alone, if given, is the gain alone; else it is read from the record of
+    the wanted tone alone.
+    """
+    if alone is None:
+        alone = model_fit.wanted_gain(
+            os.path.join(folder, model_fit.desense_name(mode)))
     return [model_fit.wanted_gain(
         os.path.join(folder, model_fit.desense_name(mode, blocker))) / alone
         for blocker in model_fit.BLOCKERS_HZ]
+
+
+def iip3_figures(model_iip3, transistor_iip3):
+    """The model's IIP3 against the transistors', and its PD lift."""
+    return {
+        "iip3_error_db": abs(model_iip3["on"] - transistor_iip3["on"]),
+        "model_iip3_dbm": model_iip3["on"],
+        "transistor_iip3_dbm": transistor_iip3["on"],
+        "model_iip3_off_dbm": model_iip3["off"],
+        "transistor_iip3_off_dbm": transistor_iip3["off"],
+        "model_iip3_lift_db": model_iip3["on"] - model_iip3["off"],
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -297,10 +287,11 @@ def _parser():
                         "instead of simulating")
     p.add_argument("--model", default=MODEL, help="model source")
     p.add_argument("--joint", action="store_true",
-                   help="fit every term to every level at once")
+                   help="fit every term to every level at once (an attempt "
+                        "of the design notes)")
     p.add_argument("--fit-lowest", type=int, default=None,
                    help="fit every term at once to the N lowest levels of "
-                        "each mode")
+                        "each mode (an attempt of the design notes)")
     return p
 
 
@@ -313,6 +304,8 @@ def compute(argv=None):
     fit_levels = {mode: sorted(levels)[:args.fit_lowest]
                   for mode, levels in SWEEP_LEVELS.items()}
     log = StepLog(folder)
+    # The terms follow the parameters that the model declares, so an older
+    # model without envelope or blocker terms is fitted without them.
     declared = model_parameters(args.model)
     envelope = ENVELOPE_TERMS <= declared
     f_envelope = model_fit.F_ENVELOPE_HZ if envelope else None
@@ -347,7 +340,10 @@ def compute(argv=None):
     nf_db = {mode: model_fit.noise_figure_db(
         os.path.join(source, f"model_noise_{mode}.dat")) for mode in MODES}
 
-    # Third and fifth orders
+    # Third and fifth orders. The staged fit takes a3 and m3 from the one
+    # small-signal level at which the transistors' IIP3 is lowest, so that
+    # the model's small-signal IM3 is never below their worst, and a5 from
+    # the levels above it with those held.
     distortion = {}
     staged = not (args.joint or args.fit_lowest)
     for mode in MODES:
@@ -376,8 +372,14 @@ def compute(argv=None):
         zero = run_model_desense(folder, plain, corner, None, args.model)
         units = [run_model_desense(folder, plain, corner, name, args.model)
                  for name in BLOCKER_TERMS]
+        # The transistors' wanted tone alone, 60 dB below the blocker's
+        # level, is their small-signal gain, so it is read from the AC
+        # record and not simulated again.
+        alone = {mode: model_fit.gain_at(freq, gains[mode],
+                                         model_fit.F_WANTED)
+                 for mode in MODES}
         blocker = {mode: model_fit.fit_blocker(
-            gain_ratios(source, mode), gain_ratios(zero, mode),
+            gain_ratios(source, mode, alone[mode]), gain_ratios(zero, mode),
             [gain_ratios(unit, mode) for unit in units]) for mode in MODES}
         log.step("blocker")
 
@@ -393,13 +395,7 @@ def compute(argv=None):
                   for mode in MODES}
     log.step("model")
 
-    figures = {
-        "iip3_error_db": abs(model_iip3["on"] - transistor_iip3["on"]),
-        "model_iip3_dbm": model_iip3["on"],
-        "transistor_iip3_dbm": transistor_iip3["on"],
-        "model_iip3_off_dbm": model_iip3["off"],
-        "transistor_iip3_off_dbm": transistor_iip3["off"],
-    }
+    figures = iip3_figures(model_iip3, transistor_iip3)
     for mode in MODES:
         figures[f"gain_{mode}_db"] = model_fit.db20(gain.a1[mode])
     for mode in MODES:
