@@ -30,21 +30,51 @@ Vemf      emf        0  dc 0
 Xsource   emf  plane_p  plane_n  balun_source
 
 * ----------------------------------------------------------------------------
+* Copies of the core devices
+* ----------------------------------------------------------------------------
+* The extraction renumbers the core's devices, so each stage's current is
+* read from a bench-side copy of one p-side device, held at that device's
+* terminal voltages by unit-gain sources. The copies draw nothing from the
+* LNA. The extraction is capacitance only, so the operating point is the
+* schematic's. R2 carries M2's current, and each sink and PD gate sits at
+* its vb node's voltage, since the gate resistors carry no DC current.
+* R2, as in lna_cs
+Ecsvdd    cs_vdd     0  vdd             0  1
+Ecsy      cs_y       0  xlna.xcore.yp   0  1
+Vcs       cs_vdd     cs_top  dc 0
+XRcsa     cs_top     cs_y    vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
+XRcsb     cs_top     cs_y    vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
+
+* M4, as in lna_cd
+Ecdd      cd_out     0  outp            0  1
+Ecdg      cd_gate    0  xlna.vbcd       0  1
+Ecds      cd_vss     0  vss             0  1
+Vcd       cd_out     cd_drain  dc 0
+XMcd      cd_drain   cd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
++ ad=37.7  as=40.6  pd=267.54  ps=288.12
+
+* M5 of the p side, as in lna_pd
+Epdd      pd_x       0  xlna.xcore.xn   0  1
+Epdg      pd_gate    0  xlna.vbpd       0  1
+Vpdc      pd_x       pd_drain  dc 0
+XMpd      pd_drain   pd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=20   l=0.3   nf=4
++ ad=2.9   as=4.35  pd=21.16   ps=31.74
+
+* ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Currents are those of the p side. The drawn core's devices are renumbered
-* by the extraction, so M1's current is read from its Ls, and M2's, M4's and
-* M5's from their replicas in lna_bias times the finger ratio (M2 20:2,
-* M4 26:2, M5 4:40).
-* The enable figures come from two more operating points, with en low and
-* then with pd_en low; vb_off_max_v is the largest of the four vb nodes.
+* Currents are those of the p side's core devices: M1's from its Ls, M2's,
+* M4's and M5's from the copies above. The enable figures come from two more
+* operating points, with en low and then with pd_en low; vb_off_max_v is the
+* largest of the four vb nodes, and i_pd_ua_off reads the PD replica in
+* lna_bias times its finger ratio (4:40).
 .control
 set num_threads=1
 op
 let i_cg_ma = i(l.xinp.lsrc) * 1e3
-let i_cs_ma = @m.xlna.xbias.xmrcs.msky130_fd_pr__nfet_01v8[id] * 10 * 1e3
-let i_cd_ma = @m.xlna.xbias.xmrcd.msky130_fd_pr__nfet_01v8[id] * 13 * 1e3
-let i_pd_ua = @m.xlna.xbias.xmrpd.msky130_fd_pr__nfet_01v8[id] * 0.1 * 1e6
+let i_cs_ma = i(vcs) * 1e3
+let i_cd_ma = i(vcd) * 1e3
+let i_pd_ua = i(vpdc) * 1e6
 let idd_ma = -i(vsupply) * 1e3
 let en_high = v(en_drive)
 set en_high = "$&en_high"
