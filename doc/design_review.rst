@@ -311,7 +311,15 @@ says what was changed. The findings are given in the following table.
        outputs, and the bottom plates of Cx and Cy sat on x and y, the
        resistive nodes that set the poles.
      - high
-     - FIX_E1
+     - The core was redrawn so that the floorplan follows the signal: one
+       short metal3 spine per side on x and on y, the followers in a
+       common-centroid quad beside Cx, the sinks under them, and Cx and
+       Cy with their bottom plates on the gates (design notes, Section 12).
+       Cn went from 471 to 400 fF, Cx from 0.81 to 1.07 pF, M3 from 20 to
+       24 fingers and the CS cascodes from 12 to 10. Flatness is met at the
+       ten corners (worst 1.46 dB at ss_hot). The x and y poles rose 9 and
+       10 % at ss_hot, not the 1.5 times asked: most of what remains is in
+       the devices' own stripes and wells.
      - row gain_flatness on the extracted core at every corner; the node
        tables of the design notes, Sections 12.2 and 12.4
    * - E2
@@ -321,7 +329,9 @@ says what was changed. The findings are given in the following table.
        sat up to 0.35 V off the master's Vsd, and the 1.98 V crossings
        burned 44 to 52 mW.
      - high
-     - FIX_E2
+     - Not fixed yet. The plan of cascoded copies failed its review
+       (Section 5 below), and its first cut was not built. The bias bench
+       now reads the core devices' own currents (B-R7).
      - bias bench at 1.62, 1.8 and 1.98 V at tt, ss_hot and ff_cold
        (design notes, Section 13); row power
    * - E3
@@ -351,7 +361,12 @@ says what was changed. The findings are given in the following table.
        fault, which reran it at ten corners, ended in a time-out that its
        pending row hid.
      - high
-     - FIX_E5
+     - The two-tone, PD-lift, function and P1dB benches run in 8 ps steps
+       and save only the nodes they read, the model bench takes its
+       records in 2 and 4 ps steps and its wanted tone from the AC record,
+       and every planted fault runs one bench at tt: the PD-replica slip on
+       pd_lift, the model's slip on the model's own lift at tt, the
+       swapped CS input on function_tt (design notes, Section 14).
      - CI wall time on 8 and on 2 cores, in the README
    * - E6
      - The model's IIP3 agreement was by construction, because its
@@ -365,12 +380,15 @@ says what was changed. The findings are given in the following table.
      - A master current that scales as 1/R buys little gain: 2.2 times the
        reference moved the least gain by 1.2 to 1.6 dB.
      - medium
-     - FIX_E7
+     - The main path's law was chosen from a sweep of four laws at
+       fourteen corners (design notes, Section 13.2). No law meets every
+       row; the constant law was kept.
      - design notes, Section 13.2
    * - E8
      - Power was 39.07 mW at tt, 0.93 mW under its limit.
      - medium
-     - FIX_E8
+     - Not fixed yet; the redrawn core reads 39.10 mW at tt. The cut to
+       38 mW waits for the bias change.
      - row power
 
 5. Review of the Supply-Independent Bias Change
@@ -402,7 +420,7 @@ findings are given in the following table.
        (ss_cold) from its operating point. The operating point finds the
        running state, so no operating-point bench sees it.
      - high
-     - FIX_BR1
+     - Not built yet; the start-up must pull the cascode bias as well.
      - own row pd_bias_start at every corner
    * - B-R2
      - Single-finger replicas halve the current that slews each bias
@@ -417,14 +435,14 @@ findings are given in the following table.
        a 16.7 uA branch against 36 cascode gates, still 0.64 V high 5 ns
        after en at ss_cold.
      - medium
-     - FIX_BR3
+     - Not built yet; the cascode bias is to be held at vss while en is low.
      - own row spur; function bench
    * - B-R4
      - L = 0.35 um cascodes leave the copies 3.8 to 4.0 % above the master
        over the supply, with the main devices near triode at 0.2 V, and
        the CG and CS stages 5.6 to 9.5 %.
      - high
-     - FIX_BR4
+     - Not built yet; cascodes of L = 1 um with the main devices at about 0.3 V.
      - bias bench at 1.62, 1.8 and 1.98 V (design notes, Section 13.3)
    * - B-R5
      - A CD replica follower with its gate at the level copy and its drain
@@ -440,29 +458,35 @@ findings are given in the following table.
        PD current rises 11 to 14 % from its own drain voltage; the PTAT
        cell adds 7 % from its NMOS pair's drain.
      - high
-     - FIX_BR6
+     - Not built yet. The M5 cascode is a change of the core, and the
+       PTAT cell's NMOS cascode goes with the bias change.
      - bias bench, core PD current
    * - B-R7
      - The bias bench read CS, CD and PD from the replicas, which moved
        4.1, 3.8 and 11.1 % while the core devices moved 6.2, 10.5 and
-       21.8 % (today 19.3 % for the sink and 16.3 % for the PD).
+       21.8 % (19.3 % for the sink and 16.3 % for the PD on the present bias).
      - medium
-     - FIX_BR7
+     - The bias bench reads M2, M4 and M5 through bench-side copies of the
+       kit's devices held at the core devices' terminal voltages, and M1
+       from its Ls.
      - bias bench
    * - B-R8
      - With supply-independent currents the least gain at ff_hot falls to
-       9.93 dB (10.37 dB today), because today's margin there comes from
+       9.93 dB (10.37 dB on the present bias), because the margin there came from
        the supply slope. The plan's tt targets were replica readings, so
        it also cut the sink's real current by 8 %.
      - high
-     - FIX_BR8
+     - Open. The redrawn core has 0.08 dB of margin at ff_hot, so a
+       supply-independent bias needs its tt currents from the core devices
+       and a law or bandwidth that holds ff_hot.
      - row gain at ff_hot
    * - B-R9
      - The current-law sweep scaled every stage by the CS supply ratio, so
        it kept the CG, sink and PD slopes and overstated the gain at
        1.98 V.
      - medium
-     - FIX_BR9
+     - Open. The sweep of Section 13.2 stands as the record of the choice;
+       it is to be run again on the built bias.
      - design notes, Section 13.2
    * - B-R10
      - A CG cascode costs 0.15 to 0.27 dB of NF (5.03 dB at
@@ -476,17 +500,18 @@ findings are given in the following table.
      - A cascoded copy against a diode reference leaves the master at 87.6
        to 92.4 uA in place of 100 uA, a 5.4 % corner spread.
      - low
-     - FIX_BR11
+     - Not built yet; the reference is to sit under the same cascode as its copy.
      - bias bench
    * - B-R12
      - A PMOS copy cannot feed a PMOS diode to vdd, so the cascode bias
        branch needs an NMOS sink.
      - low
-     - FIX_BR12
+     - Not built yet; the cascode bias branch is to be sunk by an NMOS copy.
      - lna_bias
    * - B-R13
      - The function bench runs about half again as long on the cascoded
        bias (ss_cold, 26.5 s against 39 to 43 s of CPU).
      - low
-     - FIX_BR13
+     - Open; the function bench now runs in 8 ps steps, which leaves room
+       for it in the CI budget.
      - CI time in the README
