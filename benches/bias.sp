@@ -35,9 +35,12 @@ Xsource   emf  plane_p  plane_n  balun_source
 * The extraction renumbers the core's devices, so each stage's current is
 * read from a bench-side copy of one p-side device, held at that device's
 * terminal voltages by unit-gain sources. The copies draw nothing from the
-* LNA. The extraction is capacitance only, so the operating point is the
-* schematic's. R2 carries M2's current, and each sink and PD gate sits at
-* its vb node's voltage, since the gate resistors carry no DC current.
+* LNA. R2 carries M2's current, and each sink and PD gate sits at its vb
+* node's voltage, since the gate resistors carry no DC current. The drawn
+* core's transistors are single fingers, and away from tt the kit's model
+* gives an array of nf fingers 1 to 3 % more or less current than as many
+* single fingers at the same voltages, so each MOS copy is one drawn finger
+* times the core's count. The bench takes no mismatch samples.
 * R2, as in lna_cs
 Ecsvdd    cs_vdd     0  vdd             0  1
 Ecsy      cs_y       0  xlna.xcore.yp   0  1
@@ -45,20 +48,20 @@ Vcs       cs_vdd     cs_top  dc 0
 XRcsa     cs_top     cs_y    vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 XRcsb     cs_top     cs_y    vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 
-* M4, as in lna_cd
+* M4, twenty-six 10 um fingers as drawn
 Ecdd      cd_out     0  outp            0  1
 Ecdg      cd_gate    0  xlna.vbcd       0  1
 Ecds      cd_vss     0  vss             0  1
 Vcd       cd_out     cd_drain  dc 0
-XMcd      cd_drain   cd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=260  l=0.15  nf=26
-+ ad=37.7  as=40.6  pd=267.54  ps=288.12
+XMcd      cd_drain   cd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=10   l=0.15  nf=1
++ ad=2.9   as=2.9   pd=20.58   ps=20.58   m=26
 
-* M5 of the p side, as in lna_pd
+* M5 of the p side, four 5 um fingers as drawn
 Epdd      pd_x       0  xlna.xcore.xn   0  1
 Epdg      pd_gate    0  xlna.vbpd       0  1
 Vpdc      pd_x       pd_drain  dc 0
-XMpd      pd_drain   pd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=20   l=0.3   nf=4
-+ ad=2.9   as=4.35  pd=21.16   ps=31.74
+XMpd      pd_drain   pd_gate   cd_vss   cd_vss  sky130_fd_pr__nfet_01v8  w=5    l=0.3   nf=1
++ ad=1.45  as=1.45  pd=10.58   ps=10.58   m=4
 
 * ----------------------------------------------------------------------------
 * Measurement

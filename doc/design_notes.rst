@@ -2268,3 +2268,746 @@ the cold corners (9.83 dB at ss_low_1v62_cold under PTAT). 1/R costs
 is short. The constant law was kept: the gain and NF at the hot low-resistor
 crossings and the flatness at ss_hot rest on the bandwidth of the drawn core
 (Section 12), which a current law cannot give back.
+
+13.3 First Cut of the Cascoded Bias
+-----------------------------------
+
+A first cut of the changed bias plan, with the review's fixes (design
+review, Section 5), was made inside ``lna_bias`` and the bias bench alone,
+on the core of the first drawing. It is not built. On the redrawn core of
+Section 12 it takes the least gain at ff_hot to 9.85 dB (``signoff sim
+signoff/lna.toml ac`` at the ten corners on a scratch copy with both
+changes; 10.08 dB with the plain bias), because the redrawn core's margin
+there came from the extra current that the plain copies deliver at 1.98 V.
+Sections 13.4 to 13.11 give the first cut as it was made, on the first
+drawing's core, with its figures. Of it only the bias bench's reading of
+the core devices (Section 13.9) is built.
+
+13.4 Design of the First Cut
+----------------------------
+
+The reference, the PMOS master, every PMOS copy and the PTAT cell are
+cascoded, and the copy counts are reset for the new copy accuracy. The new
+and changed devices are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Purpose and reason for the size
+   * - XMrefc, XMcopyc
+     - nfet_01v8, two 5 um fingers, L = 0.5 um
+     - Identical cascodes over XMref and its 1:1 copy, gate on ibias, so
+       that both mirror devices see 0.21 to 0.32 V and the master carries
+       the reference's 100 uA (100.0 to 100.4 uA at every corner and
+       supply). Two fingers keep the gate charge on ibias small: ibias and
+       refg are up 2 ns after en.
+   * - XRcasn
+     - res_high_po, 1 by 12 um
+     - Lifts the cascode gate (ibias) 0.43 V above the mirror gate refg at
+       tt.
+   * - XMmasterc, XMpcgc, XMpcsc, XMpcdc
+     - pfet_01v8_lvt, 5 um fingers, L = 1 um, the finger count of the
+       device beneath
+     - Cascodes of the master and of every copy. The master's gate is the
+       drain of its cascode, so the master and every copy share one main
+       Vsd (0.27 to 0.36 V on the master) at every supply.
+   * - XMcaspn
+     - nfet_01v8, one 5 um finger, L = 0.5 um
+     - One reference finger, 12.5 uA, sinks the cascode bias branch.
+   * - XMcaspd
+     - pfet_01v8_lvt, 1.25 um by 1.6 um
+     - Diode that sets vcasp. Its W/L is a sixth of a cascode finger's,
+       where the review suggested an eighth: an eighth gave 0.38 to 0.40 V
+       of main Vsd at tt, a sixth 0.32 to 0.33 V.
+   * - XCcasp
+     - cap_mim_m3_1, 10 by 10 um, to vdd
+     - Stops vcasp overshooting by 90 mV when the mid nodes rise at enable;
+       with it vcasp is within 25 mV 10 ns after en and within 7 mV at
+       15 ns, and overshoots by 5 mV at most (tuning run, schematic,
+       ss_cold).
+   * - XMcaspoff
+     - nfet_01v8, 2 um
+     - vcasp's off rail is vss, so that the diode pulls it up at enable.
+   * - XRct, XRcb, XRlt, XRlb
+     - res_high_po, 1 um wide, 96.6, 277.6, 69.8 and 292.4 um
+     - The two gate level copies at four times the core's resistance, the
+       top bars lengthened for the contact heads: 13 uA each in place of
+       53 uA, within 0.6 mV (cascode copy) and 2.2 mV (level copy) of the
+       core's dividers.
+   * - XCcs, XCcd
+     - removed
+     - See Section 13.7.
+   * - XMpac, XMpbc, XMppdc
+     - pfet_01v8_lvt, 4 um fingers, L = 1 um (one, one and five)
+     - Cascodes of the PTAT cell's 1:1 mirror and of the PD copy XMppd,
+       gate on vcaspt.
+   * - XRpcas
+     - res_high_po, 1 by 120 um
+     - Drops 0.36 V of the cell current from ptat_p to vcaspt, which leaves
+       0.26 to 0.36 V on the PMOS main devices.
+   * - XMnac, XMnbc
+     - nfet_01v8, two 5 um fingers, L = 0.5 um
+     - Cascodes of the 1:4 pair, gate on vcasnt.
+   * - XRncas
+     - res_high_po, 1 by 80 um
+     - Drops 0.24 V of the cell current from vcasnt to ptat_n, which leaves
+       0.18 to 0.25 V on XMna and 0.12 to 0.17 V on XMnb.
+   * - XMstart
+     - as before, drain moved to vcaspt
+     - Pulls vcaspt down at start-up, and ptat_p with it through XRpcas.
+   * - XRptat
+     - 19.2 to 17.2 um
+     - Restores the PD current at tt after the PD copy lost its drain-voltage
+       excess: 5.49 uA in M5 against 5.46 uA before.
+   * - XMpcg, XMpcs, XMpcd
+     - 12, 19 and 20 fingers (before 12, 18 and 17)
+     - Stage currents; Section 13.6.
+
+The cascode gate of the PTAT cell needs no branch of its own. Its two drops
+come from the cell current through resistors of the Rptat type, so they are
+PTAT and follow the resistor corner together with the cell current. With
+the cell off, no current flows, vcaspt sits at ptat_p and vcasnt at
+ptat_n, so pulling vcaspt down turns on the PMOS mirror and its cascodes
+together, and pulling ptat_n up later turns on the NMOS cascodes with their
+mirror. The review's case (B-R1), a cascode bias made from the cell's own
+current that nothing pulls, cannot arise. The function bench confirms the
+start at every corner: the PD bias ends 0.013 mV from its operating point at
+tt, 0.367 mV at ss_cold and 0.003 mV at ff_cold, and at most 0.588 mV at any
+of the ten corners (``signoff sim signoff/lna.toml func``, limit 5 mV).
+
+The replicas stay two unit fingers of their core devices (B-R2), and the
+master stays at L = 0.5 um. vcasp rides 0.32 (ss_cold, 1.62 V) to 0.83 V
+(ff_hot, 1.98 V), and every copy's cascode keeps at least 0.39 V at
+1.62 V.
+
+13.5 Stage Currents Over the Supply
+-----------------------------------
+
+The bias bench now reads the core devices, not the replicas (Section 13.9).
+The stage currents at 1.62, 1.8 and 1.98 V, before and after, are given in
+the following table (``signoff sim signoff/lna.toml bias --corner
+tt,ss_hot,ff_cold --at vdd=1.62,1.8,1.98 -j 2``, extracted; the before run
+is the previous ``lna_bias`` read by the new bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage
+     - Before, 1.62 / 1.8 / 1.98 V
+     - Slope
+     - After, 1.62 / 1.8 / 1.98 V
+     - Slope
+   * - tt
+     - CG (mA)
+     - 1.754 / 1.982 / 2.219
+     - +26.6 %
+     - 1.681 / 1.812 / 1.946
+     - +15.8 %
+   * - tt
+     - CS (mA)
+     - 3.301 / 3.554 / 3.812
+     - +15.5 %
+     - 3.292 / 3.319 / 3.348
+     - +1.7 %
+   * - tt
+     - CD (mA)
+     - 4.248 / 4.606 / 5.069
+     - +19.3 %
+     - 4.661 / 4.730 / 4.908
+     - +5.3 %
+   * - tt
+     - PD (uA)
+     - 5.052 / 5.464 / 5.877
+     - +16.3 %
+     - 5.242 / 5.493 / 5.736
+     - +9.4 %
+   * - ss_hot
+     - CG (mA)
+     - 1.604 / 1.780 / 1.961
+     - +22.3 %
+     - 1.546 / 1.640 / 1.735
+     - +12.2 %
+   * - ss_hot
+     - CS (mA)
+     - 3.239 / 3.440 / 3.651
+     - +12.7 %
+     - 3.261 / 3.269 / 3.284
+     - +0.7 %
+   * - ss_hot
+     - CD (mA)
+     - 4.098 / 4.388 / 4.741
+     - +15.7 %
+     - 4.553 / 4.600 / 4.709
+     - +3.4 %
+   * - ss_hot
+     - PD (uA)
+     - 4.774 / 5.121 / 5.468
+     - +14.5 %
+     - 4.945 / 5.164 / 5.369
+     - +8.6 %
+   * - ff_cold
+     - CG (mA)
+     - 2.069 / 2.399 / 2.751
+     - +33.0 %
+     - 1.981 / 2.180 / 2.388
+     - +20.5 %
+   * - ff_cold
+     - CS (mA)
+     - 3.428 / 3.769 / 4.117
+     - +20.1 %
+     - 3.385 / 3.446 / 3.504
+     - +3.5 %
+   * - ff_cold
+     - CD (mA)
+     - 4.585 / 5.068 / 5.763
+     - +25.7 %
+     - 4.970 / 5.081 / 5.410
+     - +8.8 %
+   * - ff_cold
+     - PD (uA)
+     - 5.363 / 5.858 / 6.348
+     - +18.4 %
+     - 5.597 / 5.894 / 6.184
+     - +10.5 %
+
+What remains comes from the core's drain voltages, not from the bias. The
+replicas themselves, which are what the bias delivers, now move 0.6 to
+1.1 % over the same step (schematic operating points of ``lna_bias``;
+before, the CS and CD replicas moved 13 to 18 % and the PD replica 9 to
+12 %). The split is given in the following table, as the core's slope
+less the replica's, in percentage points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Replica slope, tt / ss_hot / ff_cold
+     - From the core's drain voltages, tt / ss_hot / ff_cold
+     - Cause, and the change that would remove it
+   * - CG
+     - +0.6 / +0.7 / +0.6 %
+     - 15.2 / 11.5 / 19.9
+     - M1's drain is x (0.99 to 1.31 V) against the diode replica's
+       0.72 to 0.85 V; the CG cascode (plan B3)
+   * - CS
+     - +0.8 / +1.0 / +0.7 %
+     - 0.9 / -0.3 / 2.8
+     - M2c's drain is y, which moves with the supply, while the replica
+       cascode's drain vbcs stays put; not in any planned change
+   * - CD
+     - +0.7 / +0.8 / +0.6 %
+     - 4.6 / 2.6 / 8.2
+     - Above 1.8 V the follower replica enters triode and the M4
+       replica's drain falls short of the output; the CD replica loop
+       (B-R5)
+   * - PD
+     - +1.0 / +1.0 / +1.1 %
+     - 8.4 / 7.6 / 9.4
+     - M5's drains are on x; the M5 cascode (B-R6)
+
+So the plan's 3 % is met by the bias for every stage, and by the core only
+for CS at tt and ss_hot. The CG cascode, the CD replica loop and the M5
+cascode are core changes and are not part of this cut.
+
+13.6 Supply Power and Copy Counts
+---------------------------------
+
+With cascoded copies each copy carries its finger count exactly, where
+before it carried about 16 % more at tt. Copy counts of 14, 20 and 20
+fingers reproduce the previous core currents at tt (2.00, 3.49 and
+4.73 mA, against 1.98, 3.55 and 4.61 mA), but draw 21.95 mA, about 39.2 mW,
+over the 38 mW the plan allows. The bias branches were cut first: the two
+gate level copies went to a quarter of their current (80 uA less), and the
+new branches add 13 uA (the vcasp sink); the Sooch drops of the PTAT cell
+and of the reference take no current of their own. The rest had to come
+from the stage currents. The cuts are given in the following table
+(tuning runs on the extracted ac, noise, sparam and twotone decks at tt;
+operating-point supply current, schematic, with the function bench's power
+estimated as 0.992 times 1.8 V times it, the ratio of the two before the
+change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copies CG / CS / CD
+     - Core currents at tt (mA)
+     - Supply (mA / mW)
+     - Least gain at tt (dB)
+     - NF at tt (dB)
+     - IIP3 at tt (dBm)
+     - Least gain at ff_hot (dB)
+   * - 14 / 20 / 20
+     - 2.00 / 3.49 / 4.73
+     - 21.95 / 39.2
+     - 11.881
+     - 3.808
+     - -2.19
+     - 10.19
+   * - 10 / 20 / 20
+     - 1.62 / 3.49 / 4.73
+     - 21.13 / 37.7
+     - 11.808
+     - 3.878
+     - -2.86
+     - 10.17
+   * - 11 / 20 / 20
+     - 1.72 / 3.49 / 4.73
+     - 21.34 / 38.1
+     - 11.832
+     - 3.857
+     - not run
+     - 10.18
+   * - 12 / 19 / 20
+     - 1.81 / 3.32 / 4.73
+     - 21.18 / 37.8
+     - 11.776
+     - 3.861
+     - -2.39
+     - 10.12
+   * - 13 / 20 / 19
+     - 1.90 / 3.49 / 4.50
+     - 21.26 / 38.0
+     - 11.733
+     - 3.825
+     - -2.29
+     - 10.13
+
+Per milliampere of supply current at tt the least gain costs 0.067 dB for
+the CG stage, 0.20 dB for the CS stage and 0.27 dB for the CD stage (one
+finger of each from 14 / 20 / 20), so the CG current is the cheapest to
+give up: a lower gm1 moves the input resistance towards 50 ohm, which
+raises the input's share of the EMF that the CS path amplifies, so the
+gain from the EMF falls little. The cut to ten CG fingers costs least
+gain (0.07 dB), but IIP3 at tt fell 0.67 dB below the previous -2.20 dBm,
+beyond the 0.5 dB allowed. Twelve CG and nineteen CS fingers were built:
+0.105 dB of least gain at tt against the copies that reproduce the old
+currents, 0.058 dB against the previous circuit (11.834 to 11.776 dB), and
+the function bench's gain at tt 12.797 to 12.688 dB. The PD rows of the
+first three lines ran with the old R_PTAT (4.8 to 5.0 uA in M5); the IIP3
+figures of the last two are with R_PTAT of 17.2 um.
+
+The function bench gives 37.691 mW at tt (``signoff sim signoff/lna.toml
+func --corner tt``), against 39.071 mW before.
+
+13.7 Settling After Enable
+--------------------------
+
+The cascoded mirrors start about 3 ns later than the plain ones. At en the
+master node must fall from vdd with the copy's 100 uA, and it slewed at
+0.17 V/ns against 0.3 V/ns before, so the vb nodes began to rise at 26.5 ns
+in place of 24 ns (tuning run, schematic, ss_cold). The core's gate networks
+then settle with a time constant near 12 ns in both circuits, and what they
+still move in the 90 to 110 ns window modulates the tone: the function
+bench's largest spur is the pair of lines 50 MHz either side of it. The
+attempts at the spur margin are given in the following table (tuning runs
+of the extracted function deck with the final copy counts; the spur limit
+is -40 dBc, and the previous circuit gave -42.54 dBc at ss_cold and
+-42.20 dBc at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Spur at ss_hot
+     - Result
+   * - 1
+     - Cascode bias as built, with the 0.5 pF replica MIMs XCcs and XCcd
+     - -40.33 dBc
+     - margin 0.3 dB
+   * - 2
+     - vcasp sink four times (50 uA), or vcasp MIM 0 to 1.8 pF
+     - not run
+     - the current deficit at 90 ns unchanged within 1 % (schematic
+       transient, ss_cold), so vcasp does not set the tail
+   * - 3
+     - Master and reference at 150 or 200 uA
+     - not run
+     - 4 to 5 % less deficit at 90 ns, for 0.09 to 0.18 mW
+   * - 4
+     - Main devices at L = 0.35 um, W = 3.5 um
+     - -41.76 dBc
+     - 12 % less deficit, but the copies then carry 12 % more at ff_hot
+       than at tt, and 1.7 % more at tt than at L = 0.5 um
+   * - 5
+     - XCcs and XCcd removed
+     - -41.42 dBc
+     - built
+
+The replica MIMs were removed because each held 0.45 pC of the charge that
+the copies must bring at enable and filtered nothing that the core's gate
+networks do not: NF is the same to 0.01 dB with and without them at tt
+(3.864 dB) and at ss_low_1v62_hot (5.162 dB). The built circuit gives
+-42.49 dBc at ss_cold, -41.42 dBc at ss_hot, -41.52 dBc at ff_high_1v98_cold
+and -42.76 dBc at ff_high_1v62_cold, so the spur row holds by 1.4 dB where
+it held by 2.2 dB. The function bench's wall time rose from about 3.0 to
+4.3 minutes a corner (two runs at once, the same 55,017 time points; the
+machine's other load was not the same in the two runs).
+
+13.8 Rows at the Ten Corners
+----------------------------
+
+The rows that the bias touches, before and after, are given in the
+following tables (``signoff sim signoff/lna.toml ac noise sparam bias func
+--corner`` the ten corners ``-j 2 --samples 0``, extracted). Each cell gives
+before / after. First the small-signal rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least gain (dB)
+     - Flatness (dB)
+     - NF (dB)
+     - S11 (dB)
+     - K, least
+     - Delta, greatest
+   * - tt
+     - 11.834 / 11.776
+     - 1.027 / 0.968
+     - 3.807 / 3.864
+     - -12.08 / -11.94
+     - 15.97 / 16.96
+     - 0.584 / 0.584
+   * - ss_cold
+     - 12.841 / 13.519
+     - 1.471 / 1.099
+     - 3.072 / 3.026
+     - -12.06 / -12.08
+     - 16.96 / 15.59
+     - 0.608 / 0.606
+   * - ss_hot
+     - 11.769 / 12.131
+     - 2.379 / 2.110
+     - 4.664 / 4.660
+     - -11.44 / -11.31
+     - 19.52 / 19.36
+     - 0.629 / 0.628
+   * - ff_cold
+     - 12.464 / 12.189
+     - 0.947 / 0.915
+     - 3.323 / 3.295
+     - -9.75 / -10.07
+     - 9.85 / 11.68
+     - 0.572 / 0.566
+   * - ff_hot
+     - 10.374 / 10.122
+     - 0.641 / 0.659
+     - 4.498 / 4.572
+     - -12.24 / -12.15
+     - 13.63 / 15.59
+     - 0.551 / 0.549
+   * - ss_low_1v62_hot
+     - 9.747 / 9.984
+     - 1.339 / 1.141
+     - 5.170 / 5.162
+     - -11.68 / -11.59
+     - 29.12 / 28.89
+     - 0.602 / 0.601
+   * - ff_high_1v62_cold
+     - 13.949 / 13.964
+     - 0.941 / 1.021
+     - 2.808 / 2.825
+     - -12.07 / -12.32
+     - 8.43 / 8.55
+     - 0.585 / 0.582
+   * - ff_high_1v62_hot
+     - 11.110 / 11.174
+     - 1.507 / 1.421
+     - 4.295 / 4.323
+     - -11.16 / -11.04
+     - 11.11 / 11.58
+     - 0.587 / 0.585
+   * - ff_high_1v98_cold
+     - 15.147 / 14.862
+     - 1.737 / 1.673
+     - 2.895 / 2.871
+     - -10.47 / -10.84
+     - 6.05 / 7.22
+     - 0.602 / 0.597
+   * - ff_low_1v62_hot
+     - 8.954 / 8.981
+     - 0.989 / 0.920
+     - 4.755 / 4.784
+     - -11.89 / -11.78
+     - 16.44 / 17.13
+     - 0.554 / 0.552
+
+Then the whole-circuit and enable rows (power is a row at tt alone; the
+other corners are printed for the record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Function gain (dB)
+     - Power (mW)
+     - Spur (dBc)
+     - PD bias error (mV)
+     - Largest vb node, en low (mV)
+   * - tt
+     - 12.797 / 12.688
+     - 39.07 / 37.69
+     - -55.4 / -52.8
+     - 0.163 / 0.013
+     - 0.44 / 0.40
+   * - ss_cold
+     - 14.034 / 14.503
+     - 27.75 / 31.05
+     - -42.5 / -42.5
+     - 0.517 / 0.367
+     - 0.37 / 0.33
+   * - ss_hot
+     - 13.597 / 13.788
+     - 30.28 / 31.27
+     - -42.2 / -41.4
+     - 0.648 / 0.092
+     - 0.37 / 0.33
+   * - ff_cold
+     - 13.361 / 13.062
+     - 53.58 / 47.74
+     - -70.4 / -65.2
+     - 0.026 / 0.003
+     - 0.55 / 0.51
+   * - ff_hot
+     - 11.070 / 10.823
+     - 55.26 / 50.28
+     - -72.6 / -68.0
+     - 0.038 / 0.117
+     - 1.18 / 1.08
+   * - ss_low_1v62_hot
+     - 10.927 / 11.049
+     - 31.74 / 32.98
+     - -66.6 / -64.7
+     - 0.037 / 0.092
+     - 0.46 / 0.40
+   * - ff_high_1v62_cold
+     - 14.822 / 14.896
+     - 33.08 / 33.39
+     - -44.1 / -42.8
+     - 0.671 / 0.568
+     - 0.37 / 0.35
+   * - ff_high_1v62_hot
+     - 12.200 / 12.203
+     - 35.27 / 35.03
+     - -46.7 / -45.4
+     - 0.739 / 0.058
+     - 1.03 / 0.94
+   * - ff_high_1v98_cold
+     - 16.670 / 16.300
+     - 50.35 / 44.46
+     - -44.1 / -41.5
+     - 0.731 / 0.588
+     - 0.43 / 0.42
+   * - ff_low_1v62_hot
+     - 9.808 / 9.800
+     - 37.27 / 37.27
+     - -70.6 / -67.7
+     - 0.042 / 0.102
+     - 1.12 / 1.01
+
+The PD current with pd_en low is under 3e-8 uA at every corner, before and
+after. IIP3 with PD on at the five corners of the specification is given
+in the following table (``signoff sim signoff/lna.toml twotone --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0``, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dBm)
+     - After (dBm)
+     - Change (dB)
+   * - tt
+     - -2.199
+     - -2.392
+     - -0.19
+   * - ss_cold
+     - -7.967
+     - -8.246
+     - -0.28
+   * - ss_hot
+     - -6.450
+     - -6.718
+     - -0.27
+   * - ff_cold
+     - -4.820
+     - -4.837
+     - -0.02
+   * - ff_hot
+     - +3.450
+     - +3.172
+     - -0.28
+
+No row that was met before is missed after, so no attempt at a broken row
+was needed. The flatness at ff_high_1v62_hot is now met (1.507 to
+1.421 dB), and the rows that were missed stay missed: least gain at
+ff_low_1v62_hot (8.98 dB) and ss_low_1v62_hot (9.98 dB), flatness at ss_hot
+(2.11 dB) and ff_high_1v98_cold (1.67 dB), NF at ss_low_1v62_hot
+(5.16 dB), the function gain at ff_low_1v62_hot (9.80 dB) and IIP3 at
+ss_cold and ss_hot. IIP3 falls 0.02 to 0.28 dB at the five corners, within
+the 0.5 dB allowed.
+
+The review expected the least gain at ff_hot to fall under 10 dB (B-R8),
+because the old margin there came from the supply slope. It fell by
+0.25 dB, to 10.12 dB, and holds, for a reason that is a corner effect of
+this cut: at ff_hot the main devices' gate drive is 0.50 V, the master's own
+cascode is left 0.19 to 0.20 V and works in triode, and the copies' main
+devices sit 0.06 to 0.08 V above the master's, so each copy finger carries
+6 to 7 % more than the master's at ff_hot (17.7 against 16.7 uA), and the
+replicas there carry 5.7 % more than at tt. Cascodes of twice the width
+(10 um fingers, diode of an eighth of their W/L) cut that excess to 2.5 %
+(schematic operating points), but doubled the gate charge on vcasp and
+raised the current deficit 90 ns after en by 15 %, so they were not built;
+with them the ff_hot gain would sit nearer the review's figure.
+
+13.9 Bias Bench
+---------------
+
+``benches/bias.sp`` reads each stage from its core device, on the p side:
+M1 from its Ls as before, M2 from a bench-side copy of both halves of R2
+held at vdd and yp, M4 from a copy held at outp, vbcd and vss, and M5 from a
+copy held at xn, vbpd and vss, each by unit-gain controlled sources. The
+figures that rows use, ``vb_off_max_v`` and ``i_pd_ua_off``, are read as
+before. The readings were held against the devices themselves. On the
+schematic (``signoff sim`` of a scratch copy of the bench that also prints
+``@m.xlna.xcore...[id]``, ``--schematic``) the R2 copy equals M2 to five
+digits at tt, ss_hot, ff_cold and ff_hot, and the Ls reading is 0.02 % under
+M1 (1.8104 against 1.8108 mA at tt). On the extracted core the same copy,
+summed against the drawn fingers' own currents, agrees as closely for M1
+and M2. For M4 and M5 it did not at first: a copy as one device of nf = 26
+(nf = 4) read 1.2 to 1.8 % (2.2 to 3.0 %) away from the drawn fingers at
+ss_hot, ff_cold and ff_hot, though exactly at tt, because away from tt the
+kit's model gives an array of nf fingers a different current from as many
+single fingers at the same voltages (4.6115 against 4.5530 mA for 26
+fingers at ss_hot, with ad, as, pd and ps making no difference). The copies
+are therefore single drawn fingers times the core's count, and read the
+extracted core exactly at every corner tried. The same effect makes the
+schematic and the extracted core differ by 1 to 3 % in M1, M2, M4 and M5
+at those corners, so the extraction's operating point is the schematic's
+only at tt.
+
+13.10 Main-Path Current Law, on the First Cut
+---------------------------------------------
+
+The plan's sweep of the main-path current law (Section B7 of the plan) ran
+on the old circuit and scaled every stage by the CS stage's supply ratio
+(review B-R9). It was run again on the built circuit, whose copies no
+longer follow the supply, so the reference alone is scaled: by T / 300.15 K
+for PTAT, by R1 at tt over R1 at the corner for 1/R (a res_high_po of R1's
+size, 333.3 ohm at tt, 278.2 to 389.9 ohm at the corners) and by both for
+PTAT/R. The runs are ``signoff sim benches/crossings.toml ac noise bias
+--corner`` C ``--at ibias_ua=``... on a scratch copy of the project whose
+``benches/board.sp`` reads ``Ibias`` as ``{ibias_ua*1e-6}``, extracted, at
+the fourteen corners of ``benches/crossings.toml``. The results are given
+in the following table; each cell gives the reference current (uA), then
+least gain (dB) / flatness (dB) / NF at 1.8 GHz (dB) / supply power (mW,
+the bias bench's operating-point current times vdd, which reads 1.3 % above
+the function bench at tt). The limits are 10 dB, 1.5 dB and 5 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Constant
+     - PTAT
+     - 1/R
+     - PTAT/R
+   * - tt
+     - 100.0: 11.78 / 0.97 / 3.86 / 38.2
+     - 100.0: 11.78 / 0.97 / 3.86 / 38.2
+     - 100.0: 11.78 / 0.97 / 3.86 / 38.2
+     - 100.0: 11.78 / 0.97 / 3.86 / 38.2
+   * - ss_cold
+     - 100.0: 13.52 / 1.10 / 3.03 / 32.3
+     - 77.7: 12.34 / 1.60 / 3.21 / 25.5
+     - 90.3: 13.13 / 1.28 / 3.09 / 29.4
+     - 70.2: 11.75 / 1.84 / 3.30 / 23.1
+   * - ss_hot
+     - 100.0: 12.13 / 2.11 / 4.66 / 32.6
+     - 119.3: 12.80 / 1.73 / 4.50 / 38.6
+     - 85.8: 11.35 / 2.49 / 4.85 / 28.2
+     - 102.4: 12.24 / 2.06 / 4.63 / 33.3
+   * - ff_cold
+     - 100.0: 12.19 / 0.92 / 3.30 / 47.9
+     - 77.7: 11.65 / 0.78 / 3.24 / 38.5
+     - 119.3: 12.53 / 1.01 / 3.35 / 55.8
+     - 92.7: 12.03 / 0.87 / 3.27 / 44.9
+   * - ff_hot
+     - 100.0: 10.12 / 0.66 / 4.57 / 50.4
+     - 119.3: 10.56 / 0.55 / 4.49 / 58.5
+     - 113.4: 10.44 / 0.58 / 4.51 / 56.1
+     - 135.4: 10.83 / 0.57 / 4.45 / 65.1
+   * - ss_low_1v62_hot
+     - 100.0: 9.98 / 1.14 / 5.16 / 33.1
+     - 119.3: 10.50 / 0.89 / 4.99 / 39.1
+     - 113.9: 10.39 / 0.95 / 5.03 / 37.4
+     - 135.9: 10.66 / 0.74 / 4.92 / 44.3
+   * - ff_high_1v62_cold
+     - 100.0: 13.96 / 1.02 / 2.82 / 35.1
+     - 77.7: 13.42 / 0.86 / 2.86 / 27.9
+     - 90.0: 13.75 / 0.95 / 2.83 / 31.9
+     - 69.9: 13.08 / 0.91 / 2.89 / 25.3
+   * - ff_high_1v62_hot
+     - 100.0: 11.17 / 1.42 / 4.32 / 36.5
+     - 119.3: 11.64 / 1.24 / 4.20 / 42.7
+     - 85.5: 10.68 / 1.60 / 4.46 / 31.8
+     - 102.0: 11.23 / 1.40 / 4.31 / 37.2
+   * - ff_high_1v98_cold
+     - 100.0: 14.86 / 1.67 / 2.87 / 46.7
+     - 77.7: 14.29 / 1.40 / 2.82 / 37.6
+     - 90.0: 14.63 / 1.55 / 2.84 / 42.6
+     - 69.9: 14.03 / 1.29 / 2.81 / 34.3
+   * - ff_low_1v62_hot
+     - 100.0: 8.98 / 0.92 / 4.78 / 37.4
+     - 119.3: 9.39 / 0.79 / 4.65 / 43.7
+     - 113.4: 9.29 / 0.82 / 4.69 / 41.8
+     - 135.4: 9.63 / 0.71 / 4.58 / 48.8
+   * - ss_low_1v62_cold
+     - 100.0: 10.90 / 0.70 / 3.43 / 32.8
+     - 77.7: 10.00 / 0.83 / 3.63 / 25.9
+     - 119.8: 11.19 / 0.75 / 3.34 / 39.0
+     - 93.1: 10.72 / 0.67 / 3.48 / 30.7
+   * - ss_low_1v98_cold
+     - 100.0: 11.36 / 0.80 / 3.36 / 41.7
+     - 77.7: 10.59 / 0.69 / 3.51 / 33.0
+     - 119.8: 11.79 / 0.88 / 3.29 / 49.3
+     - 93.1: 11.18 / 0.76 / 3.39 / 39.0
+   * - ss_low_1v98_hot
+     - 100.0: 10.84 / 0.95 / 5.00 / 42.1
+     - 119.3: 11.55 / 0.79 / 4.83 / 49.6
+     - 113.9: 11.37 / 0.77 / 4.87 / 47.5
+     - 135.9: 11.81 / 0.85 / 4.74 / 56.1
+   * - ff_high_1v98_hot
+     - 100.0: 12.55 / 1.12 / 4.11 / 49.2
+     - 119.3: 13.07 / 0.95 / 4.03 / 57.1
+     - 85.5: 12.04 / 1.30 / 4.20 / 43.1
+     - 102.0: 12.61 / 1.10 / 4.10 / 50.0
+
+No law meets every row. The constant law misses gain at ff_low_1v62_hot
+(8.98 dB) and ss_low_1v62_hot (9.98 dB), flatness at ss_hot (2.11 dB) and
+ff_high_1v98_cold (1.67 dB), and NF at ss_low_1v62_hot (5.16 dB), and meets
+NF at ss_low_1v98_hot by 0.004 dB (4.996 dB, against 4.89 dB before the
+change). PTAT takes gain and NF at ss_low_1v62_hot inside their limits
+(10.50 and 4.99 dB) and flatness at ff_high_1v98_cold to 1.40 dB, but breaks
+flatness at ss_cold (1.60 dB), brings ss_low_1v62_cold to 10.004 dB and
+adds 6 mW at ss_hot. PTAT/R lifts ff_low_1v62_hot most (9.63 dB, still
+short) and breaks flatness at ss_cold (1.84 dB). 1/R takes flatness at
+ss_hot to 2.49 dB, and at ff_high_1v62_hot (1.60 dB) and ff_high_1v98_cold
+(1.55 dB) over the limit. Every law leaves ff_low_1v62_hot under 10 dB, by
+0.37 dB at best. The constant law is kept: it breaks no row that holds
+today, and the rows it misses lie at the hot low-resistor crossings, at
+ss_hot and at ff_high_1v98_cold, where the drawn core's bandwidth, not the
+bias law, sets them.
+
+13.11 Not in This Cut
+---------------------
+
+The CG cascode (plan B3), the CD replica loop (B-R5) and the M5 cascode
+(B-R6) change the core and were not built. Their share of the remaining
+supply slopes is given in Section 13.5: up to 20 points on the CG current,
+up to 8 on the CD current and up to 9 on the PD current. The review's
+figures for them (B-R4 to B-R6, B-R10) stand.
