@@ -590,6 +590,11 @@ schematic. The rows of the specification are given first.
        of the transistors
      - the model follows the transistors, which miss iip3 at the same
        corners
+   * - model_pd_lift (own check)
+     - at least 6 dB
+     - 1.62 dB at tt (model bench, terms from the extracted core)
+     - the model follows the transistors, which miss pd_lift; its PD-off
+       IIP3 is taken at -30 dBm per tone alone
    * - pd_lift_corners (own goal)
      - at least 3 dB
      - 1.08 to 2.22 dB at the five corners, under 1.8 dB at every crossing
@@ -612,11 +617,13 @@ other open items, are given in the following table.
    * - Item
      - State
    * - fault pd_replica_ratio
-     - the clean copy misses iip3 at four corners, so the fault cannot be
-       told from it; at tt the wrong replica takes IIP3 with PD on from
-       -2.20 to -4.87 dBm
+     - the clean copy misses pd_lift at tt, so the fault cannot be told
+       from it; the wrong replica takes the lift from 2.20 to -0.47 dB and
+       IIP3 with PD on from -2.19 to -4.86 dBm (``signoff sim`` on a patched
+       copy, extracted)
    * - fault pd_replica_ratio_model
-     - the clean copy misses model_iip3_on at the same four corners
+     - the clean copy misses model_pd_lift at tt; the patched model's lift
+       is -1.06 dB against 1.62 dB
    * - poles
      - the internal and output poles sit under the plan's 8 GHz at tt;
        flatness rests on neutralisation peaking
@@ -647,8 +654,8 @@ following.
 What was not run or not met is the following.
 
 * The planted PD-replica fault cannot be told from the clean circuit while
-  the iip3 row misses at four corners, so neither of its two entries is
-  caught (Section 9).
+  the pd_lift row misses at tt, so neither of its two entries is caught
+  (Section 9).
 * The rows of Section 9 miss; each stands in ``signoff/pending`` with its
   figure.
 * The bias and decoupling blocks are not drawn, and every run takes them as

@@ -89,9 +89,10 @@ must sit in wires between blocks that the extracted core joins, so both loop
 rows are schematic figures.
 
 Rows that stand in `signoff/pending`, with their figures and reasons, are the
-misses above, the model's own IIP3 row where the transistors miss, the two
-entries of the PD-replica fault (which the sign-off cannot tell from a clean
-copy while the iip3 row misses), and the pole targets of the plan. The
+misses above, the model's own IIP3 and PD-lift rows where the transistors
+miss, the two entries of the PD-replica fault (which the sign-off cannot
+tell from a clean copy while the pd_lift row misses), and the pole targets
+of the plan. The
 design failures, the attempts at each missed row, the crossing runs, the
 per-block noise and IM3 budgets, the model's fit and the mismatch run at the
 worst corner are in `doc/design_notes.rst`, and the reviews in
