@@ -375,8 +375,8 @@ def compute(argv=None):
         # The transistors' wanted tone alone, 60 dB below the blocker's
         # level, is their small-signal gain, so it is read from the AC
         # record and not simulated again.
-        alone = {mode: model_fit.gain_at(freq, gains[mode],
-                                         model_fit.F_WANTED)
+        alone = {mode: model_fit.sweep_point(freq, gains[mode],
+                                             model_fit.F_WANTED)
                  for mode in MODES}
         blocker = {mode: model_fit.fit_blocker(
             gain_ratios(source, mode, alone[mode]), gain_ratios(zero, mode),

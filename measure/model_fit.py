@@ -110,7 +110,7 @@ def read_gain(path):
     return rec.scale, rec.vector("gain")
 
 
-def gain_at(freq, gain, f):
+def sweep_point(freq, gain, f):
     """Complex gain at f, which must be a point of the AC sweep."""
     freq = np.asarray(freq, dtype=float)
     index = int(np.argmin(np.abs(freq - f)))

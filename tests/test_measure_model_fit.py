@@ -516,11 +516,11 @@ def test_gain_alone_is_the_ac_point():
     gain = 2.0 * np.exp(-2j * np.pi * freq * 80e-12)
     index = int(np.argmin(np.abs(freq - 1.80e9)))
     gain[index] = cmath.rect(4.0, math.radians(-50.0))
-    alone = model_fit.gain_at(freq, gain, model_fit.F_WANTED)
+    alone = model_fit.sweep_point(freq, gain, model_fit.F_WANTED)
     assert abs(alone) == pytest.approx(4.0, rel=1e-12)
     assert math.degrees(cmath.phase(alone)) == pytest.approx(-50.0, abs=1e-9)
     with pytest.raises(MeasureError, match="not a point of the AC sweep"):
-        model_fit.gain_at(freq, gain, 1.805e9)
+        model_fit.sweep_point(freq, gain, 1.805e9)
 
 
 def write_desense(folder, mode, blocker_hz, gain):
