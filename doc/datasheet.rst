@@ -207,19 +207,17 @@ a 0.5 pF cap_mim_m3_1 load. The reference is an ideal 100 uA source, and
 -----------
 
 The figures below come from one whole sign-off run, ``signoff run
-signoff/lna.toml`` (run within a clean-clone run of ``.ci/run``: 53
-minutes 54 seconds on 8 cores, 1201 s for the rows and 2033 s for the
-planted faults, SIGNOFF OPEN). The core ``lna_core`` is drawn and extracted
+signoff/lna.toml``, within a clean-clone run of ``.ci/run`` on commit
+9c9fece (SIGNOFF OPEN, 2720 s for the rows on six cores while a second run
+shared the machine). The core ``lna_core`` is drawn and extracted
 (capacitance only), and ``lna_bias`` and ``lna_decap`` are schematics, so
 every figure of this section is extracted unless it says otherwise. The
-specification sets IIP3 and the PD lift on the schematic; their schematic
-figures, from ``signoff sim signoff/lna.toml pdlift --schematic`` at the
-five corners of the specification, are in the design notes (Section 4.4)
-and in Section 9. The tables of this section are written by
-``doc/tables.py`` (``make tables``) from that run's folder, and judge
-nothing themselves. The status column holds the sign-off's own words, which
-say "on the schematic" for every row because ``lna_bias`` and ``lna_decap``
-are simulated from their netlists; the core in those runs is extracted.
+tables of this section are written by ``doc/tables.py`` (``make tables``)
+from that run's folder, and judge nothing themselves. The status column
+holds the sign-off's own words, which say "on the schematic" for every row
+because ``lna_bias`` and ``lna_decap`` are simulated from their netlists;
+the core in those runs is extracted. The schematic figures of IIP3 and the
+PD lift were not run on the redrawn core's values.
 
 .. include:: results.rst
 
@@ -229,8 +227,10 @@ are simulated from their netlists; the core in those runs is extracted.
 The plots below, PD on unless they say otherwise, are written by
 ``doc/plots.py`` (``make plots``) from ``signoff sim signoff/lna.toml
 sparam noise pdlift --corner CORNERS --samples 0 --out build/plots`` at the
-ten corners, extracted core. The gain from the source EMF and S11 over
-frequency are shown first.
+ten corners, extracted core. They show the first drawing of the core, before
+the redraw of the design notes, Section 12, and were not made again for the
+redrawn core; the tables of Section 4.1 hold the redrawn core's figures. The
+gain from the source EMF and S11 over frequency are shown first.
 
 .. image:: gain_s11.png
    :width: 80%
@@ -638,17 +638,18 @@ other open items, are given in the following table.
 The runs behind this datasheet, and what they leave out, are the
 following.
 
-* The whole sign-off, ``signoff run signoff/lna.toml`` (53 minutes 54
-  seconds on 8 cores within ``.ci/run``, SIGNOFF OPEN), runs every row at
-  the ten corners, the twenty mismatch samples of the two-tone test at tt,
-  and the three planted faults. It gives Section 4. The mismatch samples at the worst corner,
-  ss_cold, are run by ``make mismatch`` and are in the design notes
-  (Section 8), not in the sign-off.
+* The whole sign-off, ``signoff run signoff/lna.toml``, within ``.ci/run``
+  on a clean clone of commit 9c9fece (SIGNOFF OPEN), runs every row at the
+  ten corners, the twenty mismatch samples of the two-tone test at tt, and
+  the three planted faults, each on one bench at tt. It gives Section 4.1.
+  The mismatch samples at the worst corner are run by ``make mismatch`` and
+  are in the design notes (Section 8), not in the sign-off; they were not
+  run on the redrawn core.
 * ``signoff run signoff/lna_core.toml`` checks the drawing (Section 8).
-  Both runs are part of ``.ci/run``, which took 55 minutes 4 seconds on a
-  clean clone with an empty HOME, installs and 146 tests included.
+  Both runs are part of ``.ci/run``; its times are in the README.
 * ``make model-terms`` runs the model bench at the ten corners and gives
-  the committed terms (Section 6).
+  the committed terms (Section 6). The committed terms are those of the
+  first drawing; they were not made again for the redrawn core.
 * ``make blocker-records`` and ``make desense-check`` give Section 7. The
   records run on the model alone; only the desensitisation at tt, PD on,
   is held against the transistors, at three blocker levels.
@@ -663,5 +664,11 @@ What was not run or not met is the following.
 * The bias and decoupling blocks are not drawn, and every run takes them as
   schematics; the loop rows are taken on block schematics.
 * The extraction holds capacitance only, with no resistance of the wiring.
+* The blocker records of Section 7 and the check against the transistors
+  read the wanted tone through a rectangular window, into which the
+  blocker's settling output leaks (design notes, Section 14.6), so their
+  drops are not the circuit's; the fix is open.
+* The stage currents still follow the supply; the cascoded bias is not
+  built (design notes, Section 13.3).
 * The IP holds no clocked logic, so there is no logic bench and no digital
   flow.

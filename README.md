@@ -41,51 +41,50 @@ signed off extracted.
 ## Results
 
 The table below gives the figures of the sign-off run `signoff run
-signoff/lna.toml` on the committed circuit (53 minutes 54 seconds on 8
-cores, of which 34 minutes are the planted faults, SIGNOFF OPEN). The core `lna_core` is
-drawn and extracted (capacitance only); the bias and decoupling blocks are
-schematics. Every figure in the third column is extracted. The specification
-sets IIP3 and the PD lift on the schematic, so their schematic figures, from
-`signoff sim signoff/lna.toml pdlift --schematic` at the five corners, are
-given beside them. The rows hold at ten corners: the five of the
-specification and five crossings of its ranges where a row was missed
-(design notes, Section 5). Where a row holds at several corners, the worst
-is given. The core was redrawn after that run (design notes, Section 12):
-the gain and flatness rows give the redrawn core's figures from `signoff
-sim signoff/lna.toml ac` at the ten corners, and the other rows are still
-those of the sign-off run before the redraw.
+signoff/lna.toml` within a clean-clone run of `.ci/run` on commit 9c9fece
+(SIGNOFF OPEN; later commits change documents, the pending reasons and the
+bias bench's device copies only). The core `lna_core` is drawn and
+extracted (capacitance only); the bias and decoupling blocks are
+schematics. Every figure in the third column is extracted. The sign-off
+prints "on the schematic" beside every row, because `lna_bias` and
+`lna_decap` are simulated from their netlists. The rows hold at ten
+corners: the five of the specification and five crossings of its ranges
+where a row was missed (design notes, Section 5). Where a row holds at
+several corners, the worst is given. The core was redrawn and retuned for
+this run (design notes, Section 12).
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | gain from EMF, least 0.5 to 2.5 GHz | at least 10 dB | 8.83 dB (10.08 dB at the five corners) | ff_low_1v62_hot | extracted | missed, pending |
 | gain flatness | at most 1.5 dB | 1.46 dB | ss_hot | extracted | met |
-| S11, greatest | at most -7 dB | -9.75 dB | ff_cold | extracted | met |
-| NF at 1.8 GHz | at most 5 dB | 5.17 dB (4.75 dB at the five corners) | ss_low_1v62_hot | extracted | missed, pending |
-| Rollett K, least 0.1 to 10 GHz | above 1 | 6.05 | ff_high_1v98_cold | extracted | met |
-| abs(Delta), greatest | below 1 | 0.63 | ss_hot | extracted | met |
-| IIP3, PD on | at least -6 dBm | -11.28 dBm extracted; -5.81 dBm schematic (five corners) | ff_high_1v98_cold; ss_cold | extracted; schematic | missed extracted, pending |
-| IIP3, PD on, 20 mismatch samples at tt | at least -6 dBm | -2.55 dBm | tt sample 18 | extracted | met |
-| IIP3 lift from PD | at least 6 dB | 2.22 dB extracted; 5.63 dB schematic | tt | extracted; schematic | missed, pending |
-| supply power | at most 40 mW | 39.07 mW | tt | extracted | met |
-| function after power-up, tt | at least 10 dB | 12.80 dB | tt | extracted | met |
-| function after power-up | at least 10 dB | 9.81 dB | ff_low_1v62_hot | extracted | missed, pending |
-| PD loop gain, largest | at most -6 dB | -17.0 dB | ff_high_1v98_cold | schematic blocks | met |
-| model IIP3 error, PD on | at most 2 dB | 0.04 dB | ff_high_1v98_cold | model against extracted | met |
-| NF, stretch | at most 3.5 dB | 3.81 dB | tt | extracted | missed (stretch) |
-| input P1dB, stretch | at least -14 dBm | -9.27 dBm | tt | extracted | met (stretch) |
+| S11, greatest | at most -7 dB | -9.97 dB | ff_cold | extracted | met |
+| NF at 1.8 GHz | at most 5 dB | 5.07 dB | ss_low_1v62_hot | extracted | missed, pending |
+| Rollett K, least 0.1 to 10 GHz | above 1 | 5.65 | ff_high_1v98_cold | extracted | met |
+| abs(Delta), greatest | below 1 | 0.60 | ss_hot | extracted | met |
+| IIP3, PD on | at least -6 dBm | -7.80 dBm (-5.23 dBm at the five corners) | ff_high_1v98_cold | extracted | missed, pending |
+| IIP3, PD on, 20 mismatch samples at tt | at least -6 dBm | -0.87 dBm | tt sample 7 | extracted | met |
+| IIP3 lift from PD | at least 6 dB | 2.27 dB | tt | extracted | missed, pending |
+| supply power | at most 40 mW | 39.10 mW | tt | extracted | met |
+| function after power-up, tt | at least 10 dB | 12.38 dB | tt | extracted | met |
+| function after power-up | at least 10 dB | 9.49 dB | ff_low_1v62_hot | extracted | missed, pending |
+| PD loop gain, largest | at most -6 dB | -18.9 dB | ff_high_1v98_cold | schematic blocks | met |
+| model IIP3 error, PD on | at most 2 dB | 0.04 dB | ss_low_1v62_hot | model against extracted | met |
+| NF, stretch | at most 3.5 dB | 3.73 dB | tt | extracted | missed (stretch) |
+| input P1dB, stretch | at least -14 dBm | -8.04 dBm | tt | extracted | met (stretch) |
 
 The project's own rows are given in the following table, from the same run.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| largest spur, function bench | at most -40 dBc | -42.2 dBc | ss_hot | met |
-| PD bias after power-up | at most 5 mV | 0.74 mV | ff_high_1v62_hot | met |
+| largest spur, function bench | at most -40 dBc | -43.7 dBc | ss_hot | met |
+| PD bias after power-up | at most 5 mV | 0.41 mV | ff_high_1v98_cold | met |
 | largest bias node, en low | at most 10 mV | 1.2 mV | ff_hot | met |
 | PD current, pd_en low (from its replica) | at most 0.1 uA | 2.6e-8 uA | ff_low_1v62_hot | met |
-| PD lift, every corner | at least 3 dB | -1.72 dB | ff_high_1v62_hot | missed, pending |
-| neutralisation loop gain, largest | at most -6 dB | +12.2 dB (common mode) | ff_high_1v98_cold | missed, pending |
-| model IIP3, PD on | at least -6 dBm | -11.31 dBm (the transistors: -11.28 dBm) | ff_high_1v98_cold | missed, pending |
-| on-chip supply impedance | at most 20 ohm | 13.7 ohm | ff_cold | met |
+| PD lift, every corner | at least 3 dB | -1.60 dB | ff_high_1v62_hot | missed, pending |
+| neutralisation loop gain, largest | at most -6 dB | +9.4 dB (common mode) | ff_high_1v98_cold | missed, pending |
+| model IIP3, PD on | at least -6 dBm | -7.80 dBm (the transistors: -7.80 dBm) | ff_high_1v98_cold | missed, pending |
+| model PD lift at tt | at least 6 dB | 1.51 dB (the transistors: 2.27 dB) | tt | missed, pending |
+| on-chip supply impedance | at most 20 ohm | 13.8 ohm | ff_cold | met |
 
 The loop bench builds the LNA from the block schematics, because its probes
 must sit in wires between blocks that the extracted core joins, so both loop
@@ -94,12 +93,13 @@ rows are schematic figures.
 Rows that stand in `signoff/pending`, with their figures and reasons, are the
 misses above, the model's own IIP3 and PD-lift rows where the transistors
 miss, the two entries of the PD-replica fault (which the sign-off cannot
-tell from a clean copy while the pd_lift row misses), and the pole targets
-of the plan. The
-design failures, the attempts at each missed row, the crossing runs, the
-per-block noise and IM3 budgets, the model's fit and the mismatch run at the
-worst corner are in `doc/design_notes.rst`, and the reviews in
-`doc/design_review.rst`.
+tell from a clean copy while the pd_lift row misses), the pole targets of
+the plan, the supply-independent bias, which is not built yet, and the
+model's blocker terms, which fit a leakage of the rectangular window in
+their records. The design failures, the attempts at each missed row, the
+crossing runs, the per-block noise and IM3 budgets, the model's fit, the
+mismatch run at the worst corner and the run time of the sign-off are in
+`doc/design_notes.rst`, and the reviews in `doc/design_review.rst`.
 
 ## Layout
 
@@ -164,10 +164,19 @@ RECORD_JOBS=4),
 and `make desense-check` holds the model's desensitisation against one
 transistor run; their results are in the datasheet, Section 7.
 `.ci/run` installs what the project uses (apt, and pip through make),
-runs `make test` and prints `signoff/pending`. On a clean clone with an
-empty HOME it exited 0 in 55 minutes 4 seconds of wall time on 8 cores,
-installs included (146 tests passed, `signoff/lna.toml` SIGNOFF OPEN,
-`signoff/lna_core.toml` SIGNOFF PASS).
+runs `make test` and prints `signoff/pending`. On a clean clone of commit
+9c9fece with an empty HOME it exited 0 in 57 minutes 47 seconds of wall
+time held to six cores (`taskset -c 2-7`), while a second clean-clone run
+held to the other two cores (`taskset -c 0,1`) shared the machine: 172
+tests passed, `signoff/lna.toml` SIGNOFF OPEN (rows 2720 s, planted faults
+595 s), `signoff/lna_core.toml` SIGNOFF PASS. That is over the 30 minutes
+that CI aims at: the sign-off costs about 185 core-minutes, 106 of them in
+the model bench (10.6 core-minutes a corner), whose blocker records cannot
+be shortened until their window is mended (design notes, Section 14).
+The run held to two cores, started with it on the same commit, had not
+finished after 60 minutes (its rows had reached the model bench at six of
+the ten corners), so it stays over the 100 minutes asked of a 2-core
+machine by the same margin.
 
 The IP has no clocked logic: `en` and `pd_en` are static CMOS inside
 `lna_bias`, so there is no logic bench and no digital flow.
