@@ -2592,7 +2592,7 @@ give up: a lower gm1 moves the input resistance towards 50 ohm, which
 raises the input's share of the EMF that the CS path amplifies, so the
 gain from the EMF falls little. The cut to ten CG fingers costs least
 gain (0.07 dB), but IIP3 at tt fell 0.67 dB below the previous -2.20 dBm,
-beyond the 0.5 dB allowed. Twelve CG and nineteen CS fingers were built:
+beyond the 0.5 dB allowed. Twelve CG and nineteen CS fingers were taken for the first cut:
 0.105 dB of least gain at tt against the copies that reproduce the old
 currents, 0.058 dB against the previous circuit (11.834 to 11.776 dB), and
 the function bench's gain at tt 12.797 to 12.688 dB. The PD rows of the
@@ -2625,7 +2625,7 @@ is -40 dBc, and the previous circuit gave -42.54 dBc at ss_cold and
      - Spur at ss_hot
      - Result
    * - 1
-     - Cascode bias as built, with the 0.5 pF replica MIMs XCcs and XCcd
+     - Cascode bias of the first cut, with the 0.5 pF replica MIMs XCcs and XCcd
      - -40.33 dBc
      - margin 0.3 dB
    * - 2
@@ -2645,12 +2645,12 @@ is -40 dBc, and the previous circuit gave -42.54 dBc at ss_cold and
    * - 5
      - XCcs and XCcd removed
      - -41.42 dBc
-     - built
+     - taken for the first cut
 
 The replica MIMs were removed because each held 0.45 pC of the charge that
 the copies must bring at enable and filtered nothing that the core's gate
 networks do not: NF is the same to 0.01 dB with and without them at tt
-(3.864 dB) and at ss_low_1v62_hot (5.162 dB). The built circuit gives
+(3.864 dB) and at ss_low_1v62_hot (5.162 dB). The first cut gives
 -42.49 dBc at ss_cold, -41.42 dBc at ss_hot, -41.52 dBc at ff_high_1v98_cold
 and -42.76 dBc at ff_high_1v62_cold, so the spur row holds by 1.4 dB where
 it held by 2.2 dB. The function bench's wall time rose from about 3.0 to
@@ -2905,7 +2905,7 @@ only at tt.
 
 The plan's sweep of the main-path current law (Section B7 of the plan) ran
 on the old circuit and scaled every stage by the CS stage's supply ratio
-(review B-R9). It was run again on the built circuit, whose copies no
+(review B-R9). It was run again on the first cut, whose copies no
 longer follow the supply, so the reference alone is scaled: by T / 300.15 K
 for PTAT, by R1 at tt over R1 at the corner for 1/R (a res_high_po of R1's
 size, 333.3 ohm at tt, 278.2 to 389.9 ohm at the corners) and by both for
