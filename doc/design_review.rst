@@ -369,8 +369,8 @@ says what was changed. The findings are given in the following table.
        swapped CS input on function_tt (design notes, Section 14). The
        cost fell from about 740 to 185 core-minutes, but the model bench
        still takes 10.6 core-minutes a corner, and ``.ci/run`` took 57
-       minutes 47 seconds on six cores beside a second run; the 30 minutes
-       are not met.
+       minutes 47 seconds on six cores beside a second run, and 94 minutes
+       13 seconds held to two cores; the 30 minutes are not met.
      - CI wall time on 8 and on 2 cores, in the README
    * - E6
      - The model's IIP3 agreement was by construction, because its

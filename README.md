@@ -173,10 +173,9 @@ tests passed, `signoff/lna.toml` SIGNOFF OPEN (rows 2720 s, planted faults
 that CI aims at: the sign-off costs about 185 core-minutes, 106 of them in
 the model bench (10.6 core-minutes a corner), whose blocker records cannot
 be shortened until their window is mended (design notes, Section 14).
-The run held to two cores, started with it on the same commit, had not
-finished after 60 minutes (its rows had reached the model bench at six of
-the ten corners), so it stays over the 100 minutes asked of a 2-core
-machine by the same margin.
+The run held to two cores (`taskset -c 0,1`), started with it on the same
+commit, exited 0 in 94 minutes 13 seconds (rows 5007 s, planted faults
+501 s, the same verdicts), under the 100 minutes asked of a 2-core machine.
 
 The IP has no clocked logic: `en` and `pd_en` are static CMOS inside
 `lna_bias`, so there is no logic bench and no digital flow.
