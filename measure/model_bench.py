@@ -3,15 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
 
 from . import MeasureError, run_cli
 from . import model_fit
+from .spectrum import check_coherent, phasor, read_tran, uniform_window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,7 +27,11 @@ SWEEP_LEVELS   = {"on": (-40, -30, -20, -10), "off": (-30, -20, -10)}
 IIP3_LEVELS    = {"on": (-40, -30), "off": (-30,)}
 TESTBENCH      = "model/lna_twotone_tb.sv"
 DESENSE_BENCH  = "model/lna_desense_tb.sv"
+PINS_BENCH     = "model/lna_pins_tb.sv"
 MODEL          = os.path.join(ROOT, "model", "lna_model.sv")
+TERMS_DIR      = os.path.join(ROOT, "model", "terms")
+F_PINS_HZ      = 1.80e9
+GAIN_FLOOR_DB  = -300.0
 ENVELOPE_TERMS = {"M3I_ON", "M3Q_ON", "M3I_OFF", "M3Q_OFF", "F_ENVELOPE_HZ"}
 BLOCKER_TERMS  = ("B3I", "B3Q", "C3I", "C3Q")
 SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -161,6 +168,44 @@ def terms_text(terms, corner, core="the extracted core"):
     ])
 
 
+_TERM_LINE = re.compile(r"^\s*\.(\w+)\s*\(\s*(\S+)\s*\)\s*,?\s*\\?\s*$")
+
+
+def committed_terms(corner, folder=TERMS_DIR):
+    """model/terms/CORNER.svh, the terms that a receiver testbench includes."""
+    path = os.path.join(folder, f"{corner}.svh")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no committed terms {path}: run make model-terms")
+    return path
+
+
+def read_terms(path):
+    """The overrides of a terms file's macro LNA_TERMS, as name -> value."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing terms file {path}")
+    with open(path) as fh:
+        lines = fh.read().split("\n")
+    starts = [i for i, line in enumerate(lines)
+              if line.startswith("`define LNA_TERMS")]
+    if len(starts) != 1:
+        raise MeasureError(f"{path}: no single `define LNA_TERMS")
+    terms = {}
+    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
+        if not line.strip():
+            break
+        match = _TERM_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable term {line!r}")
+        try:
+            terms[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable value "
+                               f"{match.group(2)!r}") from None
+    if not terms:
+        raise MeasureError(f"{path}: LNA_TERMS holds no term")
+    return terms
+
+
 # ----------------------------------------------------------------------------
 # Model run
 # ----------------------------------------------------------------------------
@@ -172,15 +217,22 @@ def _icarus(command, folder, out, log, what):
         raise MeasureError(f"{what} failed (exit status {status}); see {log}")
 
 
-def run_model(folder, levels, model=None):
-    """Two-tone records of the model in folder/model, one vvp run each."""
-    model_dir = os.path.abspath(os.path.join(folder, "model"))
+def run_model(folder, levels, model=None, terms=None, name="model"):
+    """Two-tone records of the model in folder/name, one vvp run each.
+
+    The model takes folder/terms.svh, or the terms file given.
+    """
+    model_dir = os.path.abspath(os.path.join(folder, name))
     os.makedirs(model_dir, exist_ok=True)
+    include = os.path.abspath(folder)
+    if terms is not None:
+        shutil.copyfile(terms, os.path.join(model_dir, "terms.svh"))
+        include = model_dir
     binary = os.path.join(model_dir, "lna_twotone_tb.vvp")
     sources = [os.path.join(ROOT, TESTBENCH), os.path.abspath(model or MODEL)]
     log = os.path.join(model_dir, "icarus.log")
     with open(log, "w") as out:
-        _icarus(["iverilog", "-g2012", "-I", os.path.abspath(folder), "-o",
+        _icarus(["iverilog", "-g2012", "-I", include, "-o",
                  binary] + sources, model_dir, out, log, "iverilog")
         for mode, mode_levels in levels.items():
             for level in mode_levels:
@@ -242,6 +294,81 @@ def run_model_desense(folder, terms, corner, unit=None, model=None):
                 if not os.path.isfile(record):
                     raise MeasureError(f"vvp wrote no {record}; see {log}")
     return run_dir
+
+
+def run_pins(folder, terms, model=None):
+    """The static-pin record of the model with the terms file given."""
+    run_dir = os.path.abspath(os.path.join(folder, "pins"))
+    os.makedirs(run_dir, exist_ok=True)
+    shutil.copyfile(terms, os.path.join(run_dir, "terms.svh"))
+    binary = os.path.join(run_dir, "lna_pins_tb.vvp")
+    record = os.path.join(run_dir, "pins.dat")
+    log = os.path.join(run_dir, "icarus.log")
+    with open(log, "w") as out:
+        _icarus(["iverilog", "-g2012", "-I", run_dir, "-o", binary,
+                 os.path.join(ROOT, PINS_BENCH),
+                 os.path.abspath(model or MODEL)], run_dir, out, log,
+                "iverilog")
+        _icarus(["vvp", "-n", binary, f"+record={record}"], run_dir, out,
+                log, "vvp of the static-pin test")
+    if not os.path.isfile(record):
+        raise MeasureError(f"vvp wrote no {record}; see {log}")
+    return record
+
+
+def pins_gains(path, f=F_PINS_HZ, window=model_fit.WINDOW):
+    """Complex gain of each mode's output in a static-pin record."""
+    check_coherent([f], window)
+    rec = read_tran(path, ("vout_on", "vout_off", "vemf"))
+    _, (on, off, emf) = uniform_window(
+        rec.scale, [rec.vector(name) for name in ("vout_on", "vout_off",
+                                                  "vemf")],
+        window, min_rate=f)
+    source = phasor(emf, f, window)
+    model_fit.db20(source, f"{path}: EMF line")
+    return {"on": phasor(on, f, window) / source,
+            "off": phasor(off, f, window) / source}
+
+
+def terms_gain(terms, mode, f=F_PINS_HZ):
+    """The gain at f that a terms file sets: a1 times HP and LP there."""
+    suffix = mode.upper()
+    names = [f"GAIN_{suffix}", "F_HIGHPASS_HZ", "F_POLE_HZ", "Q_POLE"]
+    missing = [name for name in names if name not in terms]
+    if missing:
+        raise MeasureError(f"terms lack {', '.join(missing)}")
+    poles = model_fit.Poles(terms["F_HIGHPASS_HZ"], terms["F_POLE_HZ"],
+                            terms["Q_POLE"])
+    return terms[f"GAIN_{suffix}"] * complex(
+        model_fit.linear_response(f, poles))
+
+
+def pins_figures(measured, expected):
+    """Each mode's gain with tied pins, and the worse error from its terms.
+
+    A silent output reads GAIN_FLOOR_DB, so that the error stays a number.
+    """
+    figures, errors = {}, []
+    for mode in MODES:
+        gain_db = 20.0 * math.log10(max(abs(measured[mode]),
+                                        10.0 ** (GAIN_FLOOR_DB / 20.0)))
+        figures[f"pins_gain_{mode}_db"] = gain_db
+        errors.append(abs(gain_db - model_fit.db20(expected[mode],
+                                                   "gain of the terms")))
+    figures["pins_gain_error_db"] = max(errors)
+    return figures
+
+
+def terms_figures(terms_iip3, transistor_iip3):
+    """IIP3 of the committed terms against the transistors', both modes."""
+    figures = {}
+    for mode in MODES:
+        figures[f"terms_iip3_{mode}_dbm"] = terms_iip3[mode]
+        figures[f"terms_iip3_error_{mode}_db"] = abs(terms_iip3[mode]
+                                                     - transistor_iip3[mode])
+    figures["terms_iip3_error_db"] = max(figures[f"terms_iip3_error_{mode}_db"]
+                                         for mode in MODES)
+    return figures
 
 
 def gain_ratios(folder, mode, alone=None):
@@ -395,7 +522,22 @@ def compute(argv=None):
                   for mode in MODES}
     log.step("model")
 
+    # The committed terms, which a receiver testbench includes, on the same
+    # two-tone test, and on the static-pin test.
+    shipped = committed_terms(corner)
+    shipped_dir = run_model(folder, IIP3_LEVELS, args.model, shipped,
+                            "terms_model")
+    shipped_iip3 = {mode: model_fit.iip3_dbm(shipped_dir, mode,
+                                             IIP3_LEVELS[mode])
+                    for mode in MODES}
+    shipped_terms = read_terms(shipped)
+    pins = pins_gains(run_pins(folder, shipped, args.model))
+    log.step("committed terms")
+
     figures = iip3_figures(model_iip3, transistor_iip3)
+    figures.update(terms_figures(shipped_iip3, transistor_iip3))
+    figures.update(pins_figures(pins, {mode: terms_gain(shipped_terms, mode)
+                                       for mode in MODES}))
     for mode in MODES:
         figures[f"gain_{mode}_db"] = model_fit.db20(gain.a1[mode])
     for mode in MODES:
