@@ -183,9 +183,11 @@ module lna_model #(
   end
 
   // --------------------------------------------------------------------------
-  // Mode
+  // One sample
   // --------------------------------------------------------------------------
-  always @* begin
+  always #(STEP_PS) begin
+    // The mode is read at every sample, not on a change of pd_en, because a
+    // pin tied where it is declared raises no event.
     if (pd_en) begin
       a1 = GAIN_ON;  a3i = A3I_ON;  a3q = A3Q_ON;  m3i = M3I_ON;  m3q = M3Q_ON;
       a5i = A5I_ON;  a5q = A5Q_ON;  nf_db = NF_ON_DB;
@@ -195,12 +197,7 @@ module lna_model #(
       a5i = A5I_OFF; a5q = A5Q_OFF; nf_db = NF_OFF_DB;
       b3i = B3I_OFF; b3q = B3Q_OFF; c3i = C3I_OFF; c3q = C3Q_OFF;
     end
-  end
 
-  // --------------------------------------------------------------------------
-  // One sample
-  // --------------------------------------------------------------------------
-  always #(STEP_PS) begin
     // Excess noise over the bandwidth 1 / (2 STEP_S)
     sigma = $sqrt((10.0 ** (nf_db / 10.0) - 1.0) * 4.0 * BOLTZMANN * T0 * R_SOURCE
                   / (2.0 * STEP_S));

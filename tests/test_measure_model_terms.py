@@ -5,6 +5,7 @@
 import cmath
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -162,3 +163,25 @@ def test_terms_error_is_the_worse_mode(on, off):
     assert figures["terms_iip3_error_db"] == pytest.approx(2.5)
     assert figures["terms_iip3_on_dbm"] == on
     assert figures["terms_iip3_off_dbm"] == off
+
+
+# ----------------------------------------------------------------------------
+# The model in Icarus, pins tied where declared
+# ----------------------------------------------------------------------------
+
+def test_icarus_model_with_tied_pins_gives_its_gain(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), \
+        "Icarus Verilog (iverilog, vvp) must be installed"
+    terms = {"GAIN_ON": 4.4, "GAIN_OFF": 2.2, "A3I_ON": -10.0,
+             "A3I_OFF": -17.0, "NF_ON_DB": 3.8, "NF_OFF_DB": 3.8,
+             "F_HIGHPASS_HZ": 0.19e9, "F_POLE_HZ": 3.0e9, "Q_POLE": 0.78}
+    path = tmp_path / "tt.svh"
+    path.write_text(model_bench.terms_text(terms, "tt"))
+    gains = model_bench.pins_gains(model_bench.run_pins(str(tmp_path),
+                                                        str(path)))
+    expected = {mode: model_bench.terms_gain(terms, mode)
+                for mode in ("on", "off")}
+    figures = model_bench.pins_figures(gains, expected)
+    assert figures["pins_gain_error_db"] < 0.01
+    assert figures["pins_gain_on_db"] - figures["pins_gain_off_db"] == \
+        pytest.approx(20 * math.log10(2.0), abs=0.01)
