@@ -1451,6 +1451,38 @@ seconds of wall time and 114 CPU minutes, against 10 minutes 54 seconds and
 70 CPU minutes with the decks in turn, because up to sixteen runs then
 shared the eight cores and each ran slower. The decks run in turn.
 
+11.5 Committed Terms and Static Pins
+------------------------------------
+
+Two faults of the model as a receiver testbench gets it escaped the model
+bench, because the bench judged only the terms that it had just fitted, and
+the model's testbenches set the pins from a process.
+
+The committed terms in ``model/terms`` were made by ``make model-terms`` on
+the first drawing and were not made again when the core was redrawn. Against
+the redrawn core they missed the transistors' IIP3 by over 2 dB at eight of
+the ten corners, worst 3.64 dB with PD on (ff_cold) and 2.73 dB with PD off
+(ff_high_1v62_cold) (model bench at the ten corners, extracted core, in the
+``make model-terms`` run below). The bench now also runs the corner's
+committed terms on its two-tone test, PD on at -40 and -30 dBm per tone and
+PD off at -30 dBm, and the own row model_terms_iip3 holds the worse error of
+the two modes to the specification's 2 dB. The terms were then made again
+(``make model-terms`` on commit 01a3e38: ten corners, eight at once, 24
+minutes 19 seconds of wall time and 119 CPU minutes). Run on the same
+transistor records, they agree within 0.04 dB with PD on and 0.07 dB with
+PD off at every corner.
+
+The model selected its PD mode in an ``always @*`` block, which runs only
+when pd_en changes. A testbench that ties en and pd_en where it declares
+them raises no such event, so a1 and every term kept their initial 0 and
+the output stayed at 0, 313 dB under the terms' gain at tt and ff_cold
+(``signoff sim signoff/lna.toml model --corner tt,ff_cold``, before the
+fix). The model now selects its terms in the sample process. The bench runs
+``model/lna_pins_tb.sv``, which ties the pins in their declarations, with
+the committed terms, and the own row model_static_pins holds each mode's
+gain at 1.8 GHz within 0.1 dB of the gain that its terms set. After the fix
+the worst is 0.010 dB (ff_high_1v98_cold, the ``make model-terms`` run).
+
 12. Bandwidth of the Drawn Core
 ===============================
 

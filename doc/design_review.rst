@@ -394,6 +394,13 @@ says what was changed. The findings are given in the following table.
      - Not fixed yet; the redrawn core reads 39.10 mW at tt. The cut to
        38 mW waits for the bias change.
      - row power
+   * - E9
+     - The committed model terms were the first drawing's, up to 3.64 dB
+       off the transistors' IIP3, and pins tied where declared gave no
+       output.
+     - high
+     - Terms made again; mode read every sample.
+     - rows model_terms_iip3, model_static_pins
 
 5. Review of the Supply-Independent Bias Change
 ===============================================
