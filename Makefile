@@ -11,7 +11,7 @@ PYTHON   := $(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # Corners of the sign-off, in the order of signoff/lna.toml
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_1v62_hot,ff_high_1v62_cold,ff_high_1v62_hot,ff_high_1v98_cold,ff_low_1v62_hot
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_1v62_hot,ss_high_1v98_cold,ff_high_1v62_cold,ff_high_1v62_hot,ff_high_1v98_cold,ff_low_1v62_hot
 
 # Worst corner for IIP3 with PD on, and the seed of its own mismatch run
 MISMATCH_CORNER ?= ss_cold
@@ -64,7 +64,7 @@ build/layout/lna_core.gds: layout/lna_core.py circuit/lna_cg.spice circuit/lna_c
 # ----------------------------------------------------------------------------
 
 # Datasheet plots, committed with their generators. The benches run at the
-# ten corners of the configuration, which doc/plots.py lists. As in results,
+# corners of the configuration, which doc/plots.py lists. As in results,
 # exit status 1 only means a missed row, which the plots show.
 plots: $(VENV)/ready layout
 	@corners=$$($(PYTHON) doc/plots.py --corners) || exit 1; \
@@ -96,8 +96,10 @@ crossings: $(VENV)/ready layout
 	  --corner $$(sed -n 's/^name *= *"\(.*\)"/\1/p' benches/crossings.toml | paste -sd,); \
 	  [ $$? -le 1 ]
 
-# Behavioural model terms at every corner, from the model bench. A missed
-# row still leaves its terms, so only a failed bench fails the target.
+# Behavioural model terms at every corner, from the model bench. The bench
+# writes its terms before it judges them, so a missed row, or a corner with
+# no committed terms yet, still leaves them; the target fails only where no
+# terms were written.
 model-terms: $(VENV)/ready layout
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_terms; \
 	  [ $$? -le 1 ]

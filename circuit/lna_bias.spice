@@ -31,10 +31,9 @@ XMpdinvn  pd_on       pd_off      vss       vss   sky130_fd_pr__nfet_01v8      w
 * 100 uA into ibias; a 1:1 copy feeds the PMOS master. Each 5 um master
 * finger carries 16.7 uA, so every copy below is a whole number of them.
 * The copies sit up to 0.35 V above the master's Vsd and deliver 16 % more
-* than their finger count at tt. L of 0.5 um keeps the mirror gates small, so that the bias settles in a
-* few ns after en rises. At L = 1 um the copies tracked the supply better,
-* but the enable settled 10 ns later and the function bench's spur row
-* failed at ss_cold.
+* than their finger count at tt. L of 0.5 um keeps the mirror gates small.
+* At L = 1 um the copies tracked the supply better, but the enable settled
+* 10 ns later and the function bench's spur row failed at ss_cold.
 XMref     ibias       ibias       vss       vss   sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=8
 + ad=5.8    as=7.25   pd=42.32   ps=52.9
 XMcopy    master      ibias       vss       vss   sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=8

@@ -38,7 +38,7 @@ SPECIFICATION = "signoff/lna.limits.toml"
 CONFIGURATION = "signoff/lna.toml"
 RECORDS       = "build/plots/spec/{bench}/{corner}"
 RUN           = ("signoff sim signoff/lna.toml sparam noise pdlift "
-                 "--corner <the ten shown> --samples 0 --out build/plots")
+                 "--corner <the corners shown> --samples 0 --out build/plots")
 
 SOURCE_OHM    = 100.0
 BAND_GHZ      = (0.5, 2.5)
@@ -253,8 +253,8 @@ def plot_gain_s11(data, path):
                transform=right.transAxes, fontsize=6.5)
     left.set_ylabel("gain from EMF (dB)", fontsize=8)
     right.set_ylabel("S11 (dB)", fontsize=8)
-    figure.suptitle("Gain and input match, PD on, extracted core, ten corners",
-                    fontsize=9)
+    figure.suptitle("Gain and input match, PD on, extracted core, "
+                    f"{len(specification + crossings)} corners", fontsize=9)
     corner_legend(figure, left, specification, crossings)
     caption(figure, "Extracted core lna_core.")
     figure.tight_layout(rect=(0, 0.16, 1, 1))
@@ -280,7 +280,8 @@ def plot_nf(data, path):
     axis.tick_params(labelsize=7)
     axis.set_xlabel("frequency (GHz)", fontsize=8)
     axis.set_ylabel("noise figure (dB)", fontsize=8)
-    axis.set_title("Noise figure, PD on, extracted core, ten corners", fontsize=9)
+    axis.set_title("Noise figure, PD on, extracted core, "
+                   f"{len(specification + crossings)} corners", fontsize=9)
     corner_legend(figure, axis, specification, crossings)
     caption(figure, "Extracted core lna_core; noiseless 100 ohm source.")
     figure.tight_layout(rect=(0, 0.16, 1, 1))

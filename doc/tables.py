@@ -25,8 +25,8 @@ RECORDS = "build/records"
 RECORDS_OUT = "doc/records.rst"
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot",
-           "ss_low_1v62_hot", "ff_high_1v62_cold", "ff_high_1v62_hot",
-           "ff_high_1v98_cold", "ff_low_1v62_hot"]
+           "ss_low_1v62_hot", "ss_high_1v98_cold", "ff_high_1v62_cold",
+           "ff_high_1v62_hot", "ff_high_1v98_cold", "ff_low_1v62_hot"]
 
 # ----------------------------------------------------------------------------
 # Columns
@@ -55,6 +55,13 @@ MODEL_FIGURES = [
     ("model.iip3_error_db",       "Error (dB)",             2),
     ("model.gain_fit_error_db",   "Gain fit error (dB)",    2),
     ("model.im3_fit_error_on_db", "IM3 fit error on (dB)",  2),
+]
+MODEL_COMMITTED = [
+    ("model.transistor_iip3_off_dbm", "IIP3 transistors, PD off (dBm)", 2),
+    ("model.terms_iip3_on_dbm",       "Committed, PD on (dBm)",         2),
+    ("model.terms_iip3_off_dbm",      "Committed, PD off (dBm)",        2),
+    ("model.terms_iip3_error_db",     "Worse error (dB)",               2),
+    ("model.pins_gain_error_db",      "Tied pins, gain error (dB)",     3),
 ]
 MODEL_TERMS_ON = [
     ("model.gain_on_db",          "a1 (dB)",                2),
@@ -208,6 +215,12 @@ def write(run, out, command):
                    "the following table (transistors: extracted core; model: "
                    "its Icarus run on the same two-tone test, fitted to those "
                    "transistors).")
+    lines += table(values, MODEL_COMMITTED,
+                   "The committed terms of each corner (model/terms), run by "
+                   "the same bench on the same two-tone test, and its gain "
+                   "with en and pd_en tied where they are declared, are given "
+                   "in the following table (the transistors' PD-on IIP3 is "
+                   "in the table above).")
     lines += table(values, MODEL_TERMS_ON,
                    "The model's terms with PD on are given in the following "
                    "table (a3, m3, b3 and c3 in V/V^3, a5 in V/V^5).")
