@@ -129,8 +129,8 @@ flatness, S11, K and NF with the worse of the two modes.
 =======================
 
 The IP is specified from 1.62 to 1.98 V and from -40 to 85 C, with the
-kit's process, resistor and capacitor corners. The sign-off runs the ten
-corners in the following table: the five of the specification and five
+kit's process, resistor and capacitor corners. The sign-off runs the eleven
+corners in the following table: the five of the specification and six
 crossings of the ranges at which a row was missed.
 
 .. list-table::
@@ -171,6 +171,11 @@ crossings of the ranges at which a row was missed.
      - 1.62
      - 85
      - low
+   * - ss_high_1v98_cold
+     - ss
+     - 1.98
+     - -40
+     - high
    * - ff_high_1v62_cold
      - ff
      - 1.62
@@ -208,16 +213,26 @@ a 0.5 pF cap_mim_m3_1 load. The reference is an ideal 100 uA source, and
 
 The figures below come from one whole sign-off run, ``signoff run
 signoff/lna.toml``, within a clean-clone run of ``.ci/run`` on commit
-9c9fece (SIGNOFF OPEN, 2720 s for the rows on six cores while a second run
-shared the machine). The core ``lna_core`` is drawn and extracted
-(capacitance only), and ``lna_bias`` and ``lna_decap`` are schematics, so
-every figure of this section is extracted unless it says otherwise. The
-tables of this section are written by ``doc/tables.py`` (``make tables``)
-from that run's folder, and judge nothing themselves. The status column
-holds the sign-off's own words, which say "on the schematic" for every row
-because ``lna_bias`` and ``lna_decap`` are simulated from their netlists;
-the core in those runs is extracted. The schematic figures of IIP3 and the
-PD lift were not run on the redrawn core's values.
+9b5dd5c (SIGNOFF OPEN, 1895 s for the rows on 8 cores). The core
+``lna_core`` is drawn and extracted (capacitance only), and ``lna_bias``
+and ``lna_decap`` are schematics, so every figure of this section is
+extracted unless it says otherwise. The tables of this section are written
+by ``doc/tables.py`` (``make tables``) from that run's folder, and judge
+nothing themselves. The status column holds the sign-off's own words, which
+say "on the schematic" for every row because ``lna_bias`` and ``lna_decap``
+are simulated from their netlists; the core in those runs is extracted.
+
+Each IIP3 figure is the lower of the intercepts at -40 and -30 dBm per tone
+(Section 6.2 and the two-tone bench). With PD on the two levels differ by
+up to 2.7 dB in this run, so a figure holds at those levels only.
+
+The specification sets IIP3 and the PD lift on the schematic. On the
+schematic of the same circuit (``signoff sim signoff/lna.toml twotone
+--schematic`` at the eleven corners and ``pdlift --schematic`` at tt, on
+the circuit of commit 9b5dd5c), IIP3 with PD on misses at
+ff_high_1v98_cold (-6.21 dBm) and ss_high_1v98_cold (-6.80 dBm) and holds
+at the other nine corners, and the PD lift at tt is 2.55 dB, which misses
+the specification's 6 dB.
 
 .. include:: results.rst
 
@@ -389,7 +404,7 @@ NOISE = 0 turns it off for distortion records.
 -------
 
 The bench ``model`` of ``signoff/lna.toml`` (``python3 -m
-measure.model_bench``) fits the terms at each of the ten corners from the
+measure.model_bench``) fits the terms at each of the eleven corners from the
 transistors that the sign-off supplies (extracted ``lna_core``, schematic
 ``lna_bias`` and ``lna_decap``), in four ngspice runs:
 
@@ -424,24 +439,40 @@ Icarus on the two-tone test, and prints the model's IIP3 against the
 transistors'. ``make model-terms`` copies each corner's terms to
 ``model/terms/CORNER.svh``.
 
+The bench then runs the committed terms of its corner, those that a
+receiver testbench includes, on the same two-tone test (PD on at -40 and
+-30 dBm per tone, PD off at -30 dBm) and prints their IIP3 error against
+the transistors, the worse of the two modes (row model_terms_iip3, at most
+the specification's 2 dB). Last, it runs ``model/lna_pins_tb.sv``, which
+ties ``en`` and ``pd_en`` where it declares them, with the same terms, and
+prints each mode's gain at 1.80 GHz against the gain that the terms set
+(row model_static_pins, at most 0.1 dB).
+
 6.3 Terms and Agreement
 -----------------------
 
-The terms and the agreement at every corner are the model tables of
-Section 4. The model's IIP3 with PD on agrees with the transistors' within
-0.04 dB at every corner (specification: 2 dB; worst at ff_high_1v98_cold).
-Where the transistors miss the specification's -6 dBm, so does the model
-(row model_iip3_on), so the receiver's simulations never see a better LNA
-than the chip. The model follows the large-signal IM3 less closely: over
-every level of the fit the worst IM3 line is off by 1.0 to 10.5 dB with PD
-on and 1.4 to 8.2 dB with PD off, largest at -20 and -10 dBm per tone at
-the fast corners, so records above about -20 dBm per tone are estimates.
-The blocker terms put the model's drop under a -10 dBm blocker on the
-transistors' at both blockers, both modes and every corner; at other
-levels the drop rests on a5 and the blocker terms together, and at tt it
-agrees with the transistors' within the figures of Section 7.2.
-These figures come from ``make model-terms`` (the model bench at the ten
-corners, extracted core), which made the committed terms.
+The committed terms in ``model/terms``, which a receiver testbench
+includes, were made by ``make model-terms`` from the extracted core. They
+equal the terms that the model bench fitted at each corner in the run of
+Section 4.1, which are the model tables of Section 4. In that run the
+committed terms' IIP3 agrees with the transistors' within 0.07 dB at every
+corner, PD on and off (row model_terms_iip3; specification: 2 dB; worst at
+ff_low_1v62_hot, PD off), and with ``en`` and ``pd_en`` tied where they
+are declared the model gives its terms' gain within 0.006 dB (row
+model_static_pins). Where the transistors miss the specification's -6 dBm,
+so does the model (row model_iip3_on), so the receiver's simulations never
+see a better LNA than the chip.
+
+The model follows the other IM3 lines less closely. Over every level of the
+fit the worst IM3 line is off by 1.1 to 10.4 dB with PD on and 1.5 to
+12.2 dB with PD off, at -20 or -10 dBm per tone at every corner but ff_hot.
+At -40 and -30 dBm the line and level that do not set the IIP3 are off by
+up to 5.7 dB with PD on (ff_low_1v62_hot) and 0.3 dB with PD off, so
+records above about -20 dBm per tone are estimates. The blocker terms put
+the model's drop under a -10 dBm blocker on the transistors' at both
+blockers, both modes and every corner; at other levels the drop rests on
+a5 and the blocker terms together, and at tt it agrees with the
+transistors' within the figures of Section 7.2.
 
 6.4 Use
 -------
@@ -453,9 +484,10 @@ them::
    lna_model #(`LNA_TERMS) lna (.en(en), .pd_en(pd_en),
                                 .rf_in(emf), .rf_out(vout));
 
-The model drives 0 without ``en``. It has no input match: the source is the
-EMF, and the model's gain already holds the 100 ohm source and the mixer
-load. Noise is on by default; a record that compares distortion alone sets
+The model reads ``en`` and ``pd_en`` at every sample, so the pins may be
+tied where they are declared or driven from any process. It drives 0
+without ``en``. It has no input match: the source is the EMF, and the
+model's gain already holds the 100 ohm source and the mixer load. Noise is on by default; a record that compares distortion alone sets
 NOISE to 0, and one that needs independent noise sets its own SEED. The
 step must stay at 1 ps or below for the two-tone terms (the blocker records
 use 4 ps, checked against 1 ps in Section 7). The blocker terms are fitted
@@ -469,19 +501,19 @@ outside that span is extrapolated, the more so the farther it lies.
 ------------------------
 
 The long records run on the behavioural model alone, in Icarus, with the
-terms of tt and of ff_high_1v98_cold, the corner of the lowest IIP3, from
-``model/terms``. ``make blocker-records`` makes them (12 minutes 26 seconds
-of wall time with RECORD_JOBS=4) and writes one table for each record and
-corner, which says the command, the terms and how the record was made. The
-records are the following.
+committed terms of Section 6.3 at tt and at ff_high_1v98_cold, the corner
+of the lowest IIP3. ``make blocker-records`` makes them (42 minutes 52
+seconds of wall time with RECORD_JOBS=4, beside other runs) and writes one
+table for each record and corner, which says the command, the terms and
+how the record was made. The records are the following.
 
 * Desensitisation: a -70 dBm wanted tone at 1.80 GHz against one blocker at
   1.0 or 2.4 GHz, from -40 to -10 dBm in 2 dB steps, PD on and off, noise
   on (seed 1). The model runs at a 4 ps step, which moves the drop at
-  -10 dBm by at most 0.06 dB against a 1 ps step (3.39 against 3.35 dB at
-  1.0 GHz, 0.52 against 0.46 dB at 2.4 GHz; the desense testbench at both
-  steps with the tt terms, noise off), and the 4 us window holds the noise
-  in the wanted tone's bin to 0.023 dB rms.
+  -10 dBm by at most 0.06 dB against a 1 ps step (2.26 against 2.22 dB at
+  1.0 GHz, -1.05 against -1.11 dB at 2.4 GHz; the desense testbench at
+  both steps with the committed tt terms, noise off, 4 us window), and the
+  4 us window holds the noise in the wanted tone's bin to 0.023 dB rms.
 * Two-tone IM3: tones at 1.80 and 1.90 GHz from -50 to -10 dBm per tone in
   2 dB steps, PD on and off, noise off, 1 ps step.
 * Spectrum: 1000 QPSK symbols at 20 Msymbol/s, root-raised-cosine with a
@@ -505,12 +537,10 @@ with the blocker at -20, -16 and -10 dBm at 1.0 and 2.4 GHz, and holds the
 model's record at tt against it within 1 dB. The model's blocker terms are
 fitted at -10 dBm (Section 6.2), so at that level the check repeats the fit,
 and the levels of -20 and -16 dBm are the independent check. Its table is
-the last of Section 7.1. The model agrees with the transistors within 1 dB
-at every level and both blockers: within 0.60 dB at -16 dBm (0.80 dB
-against 0.20 dB at 1.0 GHz), 0.20 dB at -20 dBm and 0.10 dB at -10 dBm.
-Before the blocker terms, the model missed at -10 dBm by 1.57 and 1.41 dB
-(design notes, Section 11.3). The check takes 3 minutes 20 seconds, most
-of it the transistor run.
+the last of Section 7.1. With the committed terms the model agrees with the
+transistors within 1 dB at every level and both blockers: within 0.44 dB
+at -16 dBm (0.42 against -0.02 dB at 1.0 GHz), 0.14 dB at -20 dBm and
+0.10 dB at -10 dBm.
 
 8. Layout
 =========
@@ -546,9 +576,10 @@ The drawing is shown below (``doc/layout.png``, generated by
 ===============
 
 The rows below are not met, and stand in ``signoff/pending`` with their
-figures and causes; the design notes record the attempts at each. Figures
-are extracted from the whole sign-off run of Section 4 unless they say
-schematic. The rows of the specification are given first.
+figures and causes; the design notes record the attempts at each. Every
+figure is extracted, from the whole sign-off run of Section 4.1, unless it
+says schematic; the schematic figures are from the schematic runs named in
+Section 4.1. The rows of the specification are given first.
 
 .. list-table::
    :header-rows: 1
@@ -561,50 +592,52 @@ schematic. The rows of the specification are given first.
    * - gain
      - at least 10 dB
      - 8.83 dB at the crossing ff_low_1v62_hot, 9.77 dB at
-       ss_low_1v62_hot (redrawn core, ac bench); 10.08 dB or more at the
-       five corners
+       ss_low_1v62_hot; 10.08 dB or more at the five corners
      - low resistors and heat lower the gain of the resistor-loaded stages
    * - noise_figure
      - at most 5 dB
-     - 5.17 dB at the crossing ss_low_1v62_hot
+     - 5.07 dB at the crossing ss_low_1v62_hot
      - as gain: the CS gain falls with the resistors
    * - function
      - at least 10 dB
-     - 9.49 dB at the crossing ff_low_1v62_hot (redrawn core)
+     - 9.49 dB at the crossing ff_low_1v62_hot
      - the gain row at the same crossing
    * - iip3
      - at least -6 dBm
-     - -7.97 dBm at ss_cold, -6.45 at ss_hot, -7.34 at ff_high_1v62_cold,
-       -11.28 at ff_high_1v98_cold (schematic -9.47 there; the five
-       corners of the specification hold on the schematic, worst -5.81)
+     - fails at the crossings ff_high_1v98_cold (-7.80 dBm; schematic
+       -6.21 dBm) and ss_high_1v98_cold (-7.15 dBm; schematic -6.80 dBm);
+       holds at the other nine corners, the five of the specification down
+       to -5.23 dBm at ss_cold
      - the spread of the main path's gain over the resistor corner limits
        the PD's cancellation; three recorded attempts at the sink, none
        meeting every corner
    * - pd_lift
      - at least 6 dB
-     - 2.22 dB at tt, schematic 5.63 dB
+     - 2.27 dB at tt; schematic 2.55 dB
      - the two IM3 lines are split by about 25 degrees, which limits the
        residual of the cancellation
    * - model_iip3_on
      - at least -6 dBm
-     - -7.97 dBm at ss_cold, -6.44 at ss_hot, -7.33 at
-       ff_high_1v62_cold, -11.31 at ff_high_1v98_cold, each within 0.04 dB
-       of the transistors
+     - -7.80 dBm at ff_high_1v98_cold and -7.17 dBm at
+       ss_high_1v98_cold, each within 0.02 dB of the transistors in the
+       model bench
      - the model follows the transistors, which miss iip3 at the same
        corners
    * - model_pd_lift (own check)
      - at least 6 dB
-     - 1.62 dB at tt (model bench, terms from the extracted core)
+     - 1.51 dB at tt (the transistors in the model bench: 2.27 dB)
      - the model follows the transistors, which miss pd_lift; its PD-off
        IIP3 is taken at -30 dBm per tone alone
    * - pd_lift_corners (own goal)
      - at least 3 dB
-     - 1.08 to 2.22 dB at the five corners, under 1.8 dB at every crossing
+     - -0.97 dB (ff_hot) to 3.67 dB (ff_cold) at the five corners, -1.60
+       to 2.15 dB at the crossings; only ff_cold reaches 3 dB
      - as pd_lift
    * - neutral_loop_stability (own check)
      - at most -6 dB
-     - +12.2 dB in common mode at the crossing ff_high_1v98_cold, +9.1 dB
-       at ff_cold (differential -4.4 dB), schematic blocks
+     - +9.4 dB in common mode at the crossing ff_high_1v98_cold, +6.8 dB
+       at ff_cold (differential -5.3 dB), above -6 dB at every corner,
+       schematic blocks
      - in common mode the neutralisation capacitors act as Miller
        capacitors across the sinks, and smaller ones break the flatness
        row
@@ -620,17 +653,27 @@ other open items, are given in the following table.
      - State
    * - fault pd_replica_ratio
      - the clean copy misses pd_lift at tt, so the fault cannot be told
-       from it; the wrong replica takes the lift from 2.20 to -0.47 dB and
-       IIP3 with PD on from -2.19 to -4.86 dBm (``signoff sim`` on a patched
-       copy, extracted)
+       from it; in the sign-off's patched run the wrong replica takes the
+       lift to -1.40 dB and IIP3 with PD on to -3.87 dBm at tt
    * - fault pd_replica_ratio_model
-     - the clean copy misses model_pd_lift at tt; the patched model's lift
-       is -1.06 dB against 1.62 dB
+     - the clean copy misses model_pd_lift at tt; in the sign-off's patched
+       run the model's lift is -2.16 dB against 1.51 dB
    * - poles
-     - the internal and output poles sit under the plan's 8 GHz at tt;
-       flatness rests on neutralisation peaking
+     - the x and y poles sit under the plan's 8 GHz at tt (design notes,
+       Section 12); flatness rests on neutralisation peaking
    * - noise_figure_stretch
-     - 3.81 dB at tt against the stretch goal of 3.5 dB; it gates nothing
+     - 3.73 dB at tt against the stretch goal of 3.5 dB; it gates nothing
+   * - supply_independent_bias
+     - the stage currents still follow the supply, and the cascoded bias
+       is not built (design notes, Section 13.3); power at tt is 39.10 mW,
+       over the 38 mW that would leave 2 mW of margin
+   * - model_blocker_terms
+     - the blocker terms and the check of Section 7.2 read the wanted
+       tone through a rectangular window, into which the blocker's
+       settling output leaks (design notes, Section 14.6)
+   * - ci_time
+     - ``.ci/run`` took 47 minutes 53 seconds on 8 cores, over the 30
+       minutes that CI aims at
 
 10. What Was Run and What Was Not
 =================================
@@ -639,20 +682,24 @@ The runs behind this datasheet, and what they leave out, are the
 following.
 
 * The whole sign-off, ``signoff run signoff/lna.toml``, within ``.ci/run``
-  on a clean clone of commit 9c9fece (SIGNOFF OPEN), runs every row at the
-  ten corners, the twenty mismatch samples of the two-tone test at tt, and
-  the three planted faults, each on one bench at tt. It gives Section 4.1.
-  The mismatch samples at the worst corner are run by ``make mismatch`` and
-  are in the design notes (Section 8), not in the sign-off; they were not
-  run on the redrawn core.
+  on a clean clone of commit 9b5dd5c (SIGNOFF OPEN), runs every row at the
+  eleven corners, the twenty mismatch samples of the two-tone test at tt,
+  and the three planted faults, each on one bench at tt. It gives Section
+  4.1, the committed terms' agreement of Section 6.3 and the figures of
+  Section 9. The mismatch samples at the worst corner are run by ``make
+  mismatch`` and are in the design notes (Section 8), not in the sign-off;
+  they were not run on the redrawn core.
+* ``signoff sim signoff/lna.toml twotone --schematic`` at the eleven
+  corners and ``pdlift --schematic`` at tt give the schematic figures of
+  IIP3 and the PD lift in Sections 4.1 and 9.
 * ``signoff run signoff/lna_core.toml`` checks the drawing (Section 8).
-  Both runs are part of ``.ci/run``; its times are in the README.
-* ``make model-terms`` runs the model bench at the ten corners and gives
-  the committed terms (Section 6). The committed terms are those of the
-  first drawing; they were not made again for the redrawn core.
-* ``make blocker-records`` and ``make desense-check`` give Section 7. The
-  records run on the model alone; only the desensitisation at tt, PD on,
-  is held against the transistors, at three blocker levels.
+  Both sign-off runs are part of ``.ci/run``; its times are in the README.
+* ``make model-terms`` runs the model bench at the eleven corners and
+  gives the committed terms (Section 6.3), from the extracted core.
+* ``make blocker-records`` and ``make desense-check`` give Section 7, on
+  the committed terms. The records run on the model alone; only the
+  desensitisation at tt, PD on, is held against the transistors, at three
+  blocker levels.
 
 What was not run or not met is the following.
 

@@ -739,6 +739,21 @@ retune of Section 9.2 gave up 1.7 dB of the CG path's gain, which is where
 the gain row is now short. The power exceeds 40 mW at the four 1.98 V
 crossings, where the row is not set.
 
+5.3 Slow Transistors with High Passives
+---------------------------------------
+
+The crossings of Sections 5.1 and 5.2 took slow transistors with low
+passives only. Slow transistors with high resistors and capacitors, the
+slow corners' own passives, at 1.98 V and -40 C (ss_high_1v98_cold) miss
+the iip3 row: -7.15 dBm extracted and -6.80 dBm on the schematic, with the
+PD lifting it by only 0.72 dB (PD off -7.87 dBm). Every other locked row
+holds there: least gain 13.60 dB, flatness 1.14 dB, NF 2.85 dB, S11
+-11.99 dB and K 12.2. The figures come from ``signoff sim signoff/lna.toml``
+with every bench but the model, and from ``twotone --schematic``, at that
+corner. It is a corner of ``signoff/lna.toml``, and its miss stands under
+the iip3 pending row. Slow transistors with high passives at 1.98 V and
+85 C were not run.
+
 6. Budgets
 ==========
 

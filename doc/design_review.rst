@@ -401,6 +401,12 @@ says what was changed. The findings are given in the following table.
      - high
      - Terms made again; mode read every sample.
      - rows model_terms_iip3, model_static_pins
+   * - E10
+     - Slow transistors with high passives at 1.98 V and -40 C miss IIP3
+       (-7.15 dBm), a crossing that no run or document named.
+     - medium
+     - Kept as a corner; documents name it failing.
+     - row iip3 at ss_high_1v98_cold
 
 5. Review of the Supply-Independent Bias Change
 ===============================================

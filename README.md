@@ -41,17 +41,16 @@ signed off extracted.
 ## Results
 
 The table below gives the figures of the sign-off run `signoff run
-signoff/lna.toml` within a clean-clone run of `.ci/run` on commit 9c9fece
-(SIGNOFF OPEN; later commits change documents, the pending reasons and the
-bias bench's device copies only). The core `lna_core` is drawn and
-extracted (capacitance only); the bias and decoupling blocks are
-schematics. Every figure in the third column is extracted. The sign-off
+signoff/lna.toml` within a clean-clone run of `.ci/run` on commit 9b5dd5c
+(SIGNOFF OPEN; later commits change documents and the pending reasons
+only). The core `lna_core` is drawn and extracted (capacitance only); the
+bias and decoupling blocks are schematics. Every figure in the third column is extracted. The sign-off
 prints "on the schematic" beside every row, because `lna_bias` and
-`lna_decap` are simulated from their netlists. The rows hold at ten
-corners: the five of the specification and five crossings of its ranges
+`lna_decap` are simulated from their netlists. The rows hold at eleven
+corners: the five of the specification and six crossings of its ranges
 where a row was missed (design notes, Section 5). Where a row holds at
-several corners, the worst is given. The core was redrawn and retuned for
-this run (design notes, Section 12).
+several corners, the worst is given. Each IIP3 figure is the lower of the
+intercepts at -40 and -30 dBm per tone.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -61,7 +60,7 @@ this run (design notes, Section 12).
 | NF at 1.8 GHz | at most 5 dB | 5.07 dB | ss_low_1v62_hot | extracted | missed, pending |
 | Rollett K, least 0.1 to 10 GHz | above 1 | 5.65 | ff_high_1v98_cold | extracted | met |
 | abs(Delta), greatest | below 1 | 0.60 | ss_hot | extracted | met |
-| IIP3, PD on | at least -6 dBm | -7.80 dBm (-5.23 dBm at the five corners) | ff_high_1v98_cold | extracted | missed, pending |
+| IIP3, PD on | at least -6 dBm | -7.80 dBm, and -7.15 dBm at ss_high_1v98_cold (-5.23 dBm at the five corners) | ff_high_1v98_cold | extracted | missed, pending |
 | IIP3, PD on, 20 mismatch samples at tt | at least -6 dBm | -0.87 dBm | tt sample 7 | extracted | met |
 | IIP3 lift from PD | at least 6 dB | 2.27 dB | tt | extracted | missed, pending |
 | supply power | at most 40 mW | 39.10 mW | tt | extracted | met |
@@ -84,22 +83,32 @@ The project's own rows are given in the following table, from the same run.
 | neutralisation loop gain, largest | at most -6 dB | +9.4 dB (common mode) | ff_high_1v98_cold | missed, pending |
 | model IIP3, PD on | at least -6 dBm | -7.80 dBm (the transistors: -7.80 dBm) | ff_high_1v98_cold | missed, pending |
 | model PD lift at tt | at least 6 dB | 1.51 dB (the transistors: 2.27 dB) | tt | missed, pending |
+| committed model terms, IIP3 error, worse of PD on and off | at most 2 dB | 0.07 dB | ff_low_1v62_hot | met |
+| model gain, en and pd_en tied where declared, error | at most 0.1 dB | 0.006 dB | ff_high_1v98_cold | met |
 | on-chip supply impedance | at most 20 ohm | 13.8 ohm | ff_cold | met |
 
 The loop bench builds the LNA from the block schematics, because its probes
 must sit in wires between blocks that the extracted core joins, so both loop
 rows are schematic figures.
 
+The specification sets IIP3 and the PD lift on the schematic. On the
+schematic of the same circuit (`signoff sim signoff/lna.toml twotone
+--schematic` at the eleven corners and `pdlift --schematic` at tt, on the
+circuit of commit 9b5dd5c), IIP3 with PD on misses at ff_high_1v98_cold
+(-6.21 dBm) and ss_high_1v98_cold (-6.80 dBm) and holds at the other nine
+corners, and the lift at tt is 2.55 dB, which misses.
+
 Rows that stand in `signoff/pending`, with their figures and reasons, are the
 misses above, the model's own IIP3 and PD-lift rows where the transistors
 miss, the two entries of the PD-replica fault (which the sign-off cannot
 tell from a clean copy while the pd_lift row misses), the pole targets of
-the plan, the supply-independent bias, which is not built yet, and the
+the plan, the supply-independent bias, which is not built yet, the
 model's blocker terms, which fit a leakage of the rectangular window in
-their records. The design failures, the attempts at each missed row, the
-crossing runs, the per-block noise and IM3 budgets, the model's fit, the
-mismatch run at the worst corner and the run time of the sign-off are in
-`doc/design_notes.rst`, and the reviews in `doc/design_review.rst`.
+their records, and the CI time. The design failures, the attempts at each
+missed row, the crossing runs, the per-block noise and IM3 budgets, the
+model's fit, the mismatch run at the worst corner and the run time of the
+sign-off are in `doc/design_notes.rst`, and the reviews in
+`doc/design_review.rst`.
 
 ## Layout
 
@@ -129,9 +138,16 @@ figure, for each PD mode. The bench `model` of `signoff/lna.toml` fits its
 terms from the transistors at every corner (`.ac`, `.noise`, a two-tone
 sweep that records phase, and a wanted tone under a -10 dBm blocker at 1.0
 and 2.4 GHz), runs the model in Icarus on the two-tone test and prints its
-IIP3 against the transistors'. The terms of each corner are in
-`model/terms/` (generated by `make model-terms`). The equations, the fit,
-the terms by corner and the blocker records are in `doc/datasheet.rst`.
+IIP3 against the transistors'. The committed terms of each corner, which a
+receiver testbench includes, are in `model/terms/`, made by `make
+model-terms` from the extracted core. The bench also runs them on the same
+two-tone test, PD on and off, and in a testbench that ties `en` and
+`pd_en` where they are declared. In the run of the results above their
+IIP3 agrees with the transistors' within 0.07 dB at every corner (row
+model_terms_iip3; the specification asks 2 dB), and the tied pins give
+the terms' gain within 0.006 dB (row model_static_pins). The equations,
+the fit, the terms by corner and the blocker records are in
+`doc/datasheet.rst`.
 
 ## Datasheet
 
@@ -155,27 +171,25 @@ make test    # measurement tests, then signoff run on each configuration
 fixed-seed mismatch samples of the two-tone test at the worst corner
 (ss_cold), `make crossings` runs the shortest benches at the four crossings
 that are not corners of the configuration, `make plots` renews the four
-plots of the datasheet at the ten corners, and `make tables` writes the
-datasheet's result tables (`doc/results.rst`) from the last whole sign-off
-run. `make model-terms` runs the model bench at the ten corners and copies
-each corner's terms to `model/terms/`. `make blocker-records` runs the long
-blocker records on the model at tt and ff_high_1v98_cold (12 minutes with
-RECORD_JOBS=4),
-and `make desense-check` holds the model's desensitisation against one
+plots of the datasheet at the corners of the configuration, and `make
+tables` writes the datasheet's result tables (`doc/results.rst`) from the
+last whole sign-off run. `make model-terms` runs the model bench at the
+eleven corners and copies each corner's terms to `model/terms/`. `make
+blocker-records` runs the long blocker records on the model at tt and
+ff_high_1v98_cold (43 minutes with RECORD_JOBS=4, beside other runs), and
+`make desense-check` holds the model's desensitisation against one
 transistor run; their results are in the datasheet, Section 7.
+
 `.ci/run` installs what the project uses (apt, and pip through make),
 runs `make test` and prints `signoff/pending`. On a clean clone of commit
-9c9fece with an empty HOME it exited 0 in 57 minutes 47 seconds of wall
-time held to six cores (`taskset -c 2-7`), while a second clean-clone run
-held to the other two cores (`taskset -c 0,1`) shared the machine: 172
-tests passed, `signoff/lna.toml` SIGNOFF OPEN (rows 2720 s, planted faults
-595 s), `signoff/lna_core.toml` SIGNOFF PASS. That is over the 30 minutes
-that CI aims at: the sign-off costs about 185 core-minutes, 106 of them in
-the model bench (10.6 core-minutes a corner), whose blocker records cannot
-be shortened until their window is mended (design notes, Section 14).
-The run held to two cores (`taskset -c 0,1`), started with it on the same
-commit, exited 0 in 94 minutes 13 seconds (rows 5007 s, planted faults
-501 s, the same verdicts), under the 100 minutes asked of a 2-core machine.
+9b5dd5c with an empty HOME and the machine's 8 cores to itself it exited 0
+in 47 minutes 53 seconds: 192 tests passed, `signoff/lna.toml` SIGNOFF
+OPEN (rows 1895 s, planted faults 768 s), `signoff/lna_core.toml` SIGNOFF
+PASS. That is over the 30 minutes that CI aims at (pending item ci_time):
+the model bench alone took 147 CPU minutes at the eleven corners, and its
+blocker records cannot be shortened until their window is mended (design
+notes, Section 14). No run held to two cores was made on this commit; on
+commit 9c9fece, with ten corners, one took 94 minutes 13 seconds.
 
 The IP has no clocked logic: `en` and `pd_en` are static CMOS inside
 `lna_bias`, so there is no logic bench and no digital flow.
